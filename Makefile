@@ -1,0 +1,56 @@
+SHELL := /bin/bash
+export OMP_NUM_THREADS := 1
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := bit90
+
+.PHONY: all sizes views signoff test suite kit figures clean
+
+all: sizes views figures
+
+sizes: $(BLOCKS:%=build/sizes/%.tcl)
+
+build/sizes/%.tcl: design/%.tcl design/kit.tcl signoff/%.limits.toml $(wildcard sizer/*.tcl)
+	bin/gieps size $*
+
+views: $(BLOCKS:%=build/gds/%.gds) $(BLOCKS:%=build/cells/%.spice)
+
+# the models carry the wiring inductance of the drawn routes, so the netlist follows the layout
+build/cells/%.spice: design/sizes/%.tcl cells/%.spice.in build/gds/%.gds $(wildcard sizer/*.tcl)
+	bin/gieps netlist $*
+
+build/gds/%.gds: design/sizes/%.tcl layout/%.tcl layout/finish_gds.py
+	mkdir -p build/gds build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+	$(PYTHON_EXE) layout/finish_gds.py build/gds/$*.gds
+
+figures: views
+	signoff sim signoff/bit90.toml sp --corner tt
+
+signoff: sizes views
+	signoff run signoff/bit90.toml
+
+kit:
+	tclsh benches/kit/kit.tcl
+
+suite:
+	tclsh tests/all.tcl
+
+# every stage is timed, and the open items are printed whatever the verdict
+test:
+	@for stage in sizes views suite; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	start=$$(date +%s); status=0; \
+	signoff run signoff/bit90.toml || status=$$?; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	echo "open items in signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

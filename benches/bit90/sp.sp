@@ -1,0 +1,30 @@
+bit90 two-port at 57 to 64 GHz in both states
+
+.param d = 0
+Vdd vdd 0 {vdd}
+Vd d 0 {d * vdd}
+
+* cell, with the inductance of its drawn routes at each RF port and at VSS
+Xdut in_w out_w mid_w x_w d vdd vss_w bit90
+Lwin in in_w {bit90_lw_in}
+Lwout out out_w {bit90_lw_out}
+Lwmid mid mid_w {bit90_lw_mid}
+Lwx x x_w {bit90_lw_x}
+Lwvss 0 vss_w {bit90_lw_vss}
+
+* coils
+XL1 in mid out mid ind_pair l={bit90_l1} k={bit90_k} q={bit90_q} f0={bit90_f0}
+XL2 x 0 ind l={bit90_l2} q={bit90_q} f0={bit90_f0}
+
+V1 in 0 dc 0 ac 1 portnum 1 z0 50
+V2 out 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+sp lin 15 57g 64g
+wrdata sp_d0.txt S_2_1 S_1_1 S_2_2
+alterparam d = 1
+reset
+sp lin 15 57g 64g
+wrdata sp_d1.txt S_2_1 S_1_1 S_2_2
+.endc
+.end

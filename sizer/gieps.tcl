@@ -1,0 +1,12 @@
+package require Tcl 8.6
+package provide gieps 0.1
+
+namespace eval ::gieps {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pi [expr {acos(-1.0)}]
+}
+
+foreach part {inputs bridged_t mapping bit90 wiring netlist figures} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+unset part

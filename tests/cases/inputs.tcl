@@ -1,0 +1,115 @@
+# requirement and kit inputs of the sizer
+
+set design_file [file join $::harness::root design bit90.tcl]
+set kit_file [file join $::harness::root design kit.tcl]
+set limits_file [file join $::harness::root signoff bit90.limits.toml]
+set design [::gieps::inputs::read $design_file]
+set kit [::gieps::inputs::read $kit_file]
+
+proc size_with {design kit} {
+    return [::gieps::bit90::size $design $kit $::limits_file]
+}
+
+check inputs_committed_requirement_sizes {
+    size_with $design $kit
+}
+
+foreach {name key value pattern} {
+    k_negative           k          -0.01   "k = -0.01 must be at least 0"
+    k_over_half          k          0.51    "k = 0.51 must be at most 0.5"
+    phase_zero           phase_deg  0       "phase_deg = 0 must be above 0"
+    phase_180            phase_deg  180     "phase_deg = 180 must be below 180"
+    phase_garbled        phase_deg  95,5    "phase_deg is not a number: 95,5"
+    phase_nan            phase_deg  nan     "phase_deg is not a number: nan"
+    frequency_negative   f0_ghz     -60     "f0_ghz = -60 must be above 0"
+    impedance_zero       z0_ohm     0       "z0_ohm = 0 must be above 0"
+    width_garbled        w1_um      30um    "w1_um is not a number: 30um"
+    finger_under_0_3     finger_um  0.29    "finger_um = 0.29 must be at least 0.3"
+    length_under_min     l_um       0.12    "l_um = 0.12 must be at least 0.13"
+    node_pass_four       node_pass  4       "node_pass = 4 must be at most 3"
+    node_capacitance     mid_ff     -1      "mid_ff = -1 must be at least 0"
+    kit_unknown          kit        nokit   "kit = nokit is not supported*"
+} {
+    check inputs_$name [list apply {{design kit key value pattern} {
+        dict set design $key $value
+        refuses {size_with $design $kit} $pattern
+    }} $design $kit $key $value $pattern]
+}
+
+foreach key {phase_deg k w3_um kit} {
+    check inputs_missing_$key [list apply {{design kit key} {
+        dict unset design $key
+        refuses {size_with $design $kit} "$key is missing"
+    }} $design $kit $key]
+}
+
+check inputs_kit_figure_missing {
+    dict unset kit coff_ff_per_um
+    refuses {size_with $design $kit} "coff_ff_per_um is missing"
+}
+
+check inputs_kit_figure_garbled {
+    dict set kit cj_ff_per_um 0.27fF
+    refuses {size_with $design $kit} "cj_ff_per_um is not a number: 0.27fF"
+}
+
+check inputs_kit_differs {
+    dict set kit kit nokit
+    refuses {size_with $design $kit} "*differs from the device figures' kit nokit"
+}
+
+# a short coil with a large M1 needs a negative C2 MIM, which must stop the sizer
+check inputs_negative_mim {
+    dict set design w2_um 200
+    refuses {size_with $design $kit} "C2 MIM = -* fF is not positive"
+}
+
+check inputs_leakage_over_row {
+    dict set design w3_um 300
+    refuses {size_with $design $kit} "gate leakage with D = 0 (M3) on is * nA, over the 100 nA of the leakage row"
+}
+
+check inputs_file_not_set_line {
+    set folder [scratch inputs_file]
+    set path [file join $folder bad.tcl]
+    set channel [open $path w]
+    puts $channel "set k 0.05\nputs hello"
+    close $channel
+    refuses {::gieps::inputs::read $path} "*bad.tcl:2: not a \"set name value\" line: puts hello"
+}
+
+check inputs_file_set_twice {
+    set folder [scratch inputs_twice]
+    set path [file join $folder twice.tcl]
+    set channel [open $path w]
+    puts $channel "set k 0.05\nset k 0.1"
+    close $channel
+    refuses {::gieps::inputs::read $path} "*twice.tcl:2: k is set twice"
+}
+
+check inputs_file_missing {
+    refuses {::gieps::inputs::read /nonexistent/design.tcl} "cannot read /nonexistent/design.tcl"
+}
+
+check inputs_limit_row_missing {
+    refuses {::gieps::inputs::limit $limits_file no_such_row} "*spec row no_such_row found 0 times"
+}
+
+# the command writes nothing when it stops
+check inputs_failure_writes_nothing {
+    set folder [scratch inputs_nothing]
+    foreach part {bin sizer signoff cells} {
+        file copy [file join $::harness::root $part] [file join $folder $part]
+    }
+    file mkdir [file join $folder design]
+    file copy $kit_file [file join $folder design kit.tcl]
+    set channel [open [file join $folder design bit90.tcl] w]
+    dict for {key value} [dict replace $design k 0.7] {
+        puts $channel [list set $key $value]
+    }
+    close $channel
+    set status [catch {exec tclsh [file join $folder bin gieps] size bit90 2>@1} output]
+    expect {$status != 0} "gieps size exited 0 with k = 0.7"
+    expect {[string match "*k = 0.7 must be at most 0.5*" $output]} "message was: $output"
+    expect {![file exists [file join $folder build sizes bit90.tcl]]} "a sizes file was written"
+}

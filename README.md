@@ -1,0 +1,31 @@
+# GIEPS
+
+GIEPS sizes switched passive phase-shifter bits for 57 to 64 GHz on IHP SG13G2. The sizer is a Tcl package (`sizer/`, command `bin/gieps`) that turns a bit's requirement into element values with the closed-form equations of "A 57-to-64-GHz 0.094-mm² 5-bit Passive Phase Shifter in 65-nm CMOS", maps them onto sg13_lv_nmos switches, cap_cmim capacitors and rppd gate resistors with device figures measured on the kit, and writes the schematic and the sizes that the Magic layout reads. Every figure reported for a block comes from ngspice runs on the netlist extracted from its layout.
+
+The first block is bit90, the cross-coupled bridged-T 0/90 deg bit. Its coils are not laid out. The testbenches place them around the signed-off cell as lumped models with a Q of 15 (`models/lumped.lib`), together with the inductance of the cell's own drawn routes.
+
+## Commands
+
+    make          # sizes bit90, builds its views and prints the tt figures of its sp bench
+    make test     # the Tcl suite, the views and a whole sign-off, then the open items
+
+Both commands do all the set-up on a fresh machine that has the tools below. `.ci/run` installs the system packages that are missing and calls `make test`.
+
+| command | result |
+|---|---|
+| `bin/gieps size bit90` | element values and device sizes in `build/sizes/bit90.tcl` |
+| `bin/gieps netlist bit90` | `build/cells/bit90.spice` and the coil and wiring values in `build/models/bit90.spice`, from the committed `design/sizes/bit90.tcl` |
+| `bin/gieps figures sp DIR` | the figures of an sp bench run from its data files |
+| `make kit` | measures the device figures and rewrites `design/kit.tcl` |
+
+`design/sizes/bit90.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/bit90.tcl` over it. The sign-off compares the two.
+
+## Tools
+
+The project needs ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges DRC, LVS, extraction, the specification over corners and Monte Carlo, the committed views and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
+
+The specification is `signoff/bit90.limits.toml`, a locked copy that the project never edits.
+
+## Sign convention
+
+The relative phase of every block is the phase of S21 in the selected state minus its phase in the reference state. For bit90, D = 1 turns M1 and M2 on and M3 off, and leads D = 0 by about 90 deg. A rising phase word therefore advances the phase in every block.
