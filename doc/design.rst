@@ -72,14 +72,45 @@ The MIMs are square, with sides on the 5 nm grid from 1.5 fF/um² and 0.04 fF/um
 Wiring inductance
 -----------------
 
-Extraction gives resistance and capacitance only. The layout script writes, for IN, OUT, MID, X and the ground return, the drawn route from each port to the device terminals, and ``bin/gieps netlist`` turns each route into the partial self-inductance of a rectangular bar (Grover), with the metal thickness taken from the kit's interconnect description. The sp bench places these inductances in series at the cell's ports, with the coils joined outside them.
+Extraction gives resistance and capacitance only. The layout script writes ``build/layout/bit90.wires`` with one line for each drawn segment of IN, OUT, MID, X and the ground return (``NET ROLE length_um width_um layer``). A port segment runs from the port to the first device's bus or plate, and an inner segment is a device bus or a wire between devices. ``bin/gieps netlist`` turns each segment into the partial self-inductance of a rectangular bar (Grover), with the metal thickness taken from the kit's interconnect description, and writes the sum of each net's port segments into ``build/models/bit90.spice``. The sp bench places these in series at the cell's ports, with the coils joined outside them.
 
-A port route is in series with the coil that lands on that port, so this model holds for the part of a route between the port and the first device. A wire inside the cell between two devices (on X, between C2 and M3) carries the lagging state's shunt current but no coil current, so placing its inductance at the port moves the phase the wrong way. Such inner wires are kept short in the layout and are not modelled yet, which is listed in ``signoff/pending``. When the joint refinement is built, the route inductances enter it as numbers committed in ``design/bit90.tcl`` with the pass they came from, inside the same bounded loop as the extracted node capacitances, so that a clean clone reproduces the sizes without a layout.
+A port segment is in series with the coil that lands on that port, so the model holds for it. An inner wire (on X, between C2 and M3) carries the lagging state's shunt current but no coil current, so placing its inductance at the port would move the phase the wrong way. The inner sums are written as comments in the models file and are in no bench yet, which the reasons in ``signoff/pending`` state.
+
+.. list-table:: Route inductance of the current layout, from ``make views``
+   :header-rows: 1
+
+   * - net
+     - port segments (pH)
+     - inner segments (pH)
+   * - IN
+     - 1.40
+     - 4.35
+   * - OUT
+     - 1.45
+     - 4.35
+   * - MID
+     - 4.82
+     - 2.91
+   * - X
+     - 3.21
+     - 11.47
+   * - VSS
+     - 0
+     - 7.78 When the joint refinement is built, the route inductances enter it as numbers committed in ``design/bit90.tcl`` with the pass they came from, inside the same bounded loop as the extracted node capacitances, so that a clean clone reproduces the sizes without a layout.
 
 Extraction
 ----------
 
 Only resistance and capacitance extraction (``parasitics = "rc"``) is signed off. Where Magic's resistance extraction fails on a cell, the cell's RF rows stay pending with a reason that starts with 'tool:', and a simulation with the wiring resistance calculated from the drawn routes and the kit's via resistance per cut stands in.
+
+On bit90 the extracted netlist holds 1081 resistors and 214 capacitors. The capacitances and the set of resistor values on each net are the same in every run, but the resistors are joined in a different order from run to run. Three runs of ``signoff run signoff/bit90.toml --only pex,spec`` on one GDS gave phase_min of 71.44, 71.44 and 72.14 deg at ss_hot (78.64, 78.64 and 79.18 deg at tt), so a figure can move by about 0.7 deg between two sign-offs of the same layout. Margins on the phase rows must cover this until its cause is found.
+
+Layout
+------
+
+``layout/bit90.tcl`` draws the cell with the kit's device generators and writes ``build/gds/bit90.gds``, and ``layout/finish_gds.py`` adds EXTBlock over the rppd bodies. The cell is 24.96 um by 26.15 um (644 um2). C3 sits on a VSS bar along the bottom with C2 above it, M3 (three rows of 25 fingers), M2 and M1 are stacked to their right, each in a ptap ring tied to VSS, and the rppd feeds and the inverter lie along the top. IN and OUT enter on TopMetal2 from opposite sides, and MID and X on TopMetal2 from the left. Extraction adds 32.8 fF from X to VSS (about 20 fF of it between the contact stripes of M3's fingers), 5.2 fF from IN to OUT and from MID to X, and about 2 fF from each RF port to VSS.
+
+The script cannot yet draw a C3 MIM much smaller than today's. With the node capacitances of the first extraction entered into ``design/bit90.tcl``, the sizer asks for a 2.14 um C3 and the script stops, because the X tower no longer fits on C3's top plate. The extraction pass needs this fixed first.
 
 rtps3 interface
 ---------------

@@ -77,3 +77,69 @@ First review
      - Magic's cap_cmim generator refuses a side under 2 um, so a small switched MIM cannot be drawn as one generated device.
      - Such a capacitor is drawn as two MIMs in series, or as the kit's KLayout PCell read into Magic.
      - The sizer stops on a side under 2 um (``sizes_mim_under_generator``). bit90's MIMs are above it. The rtps3 case is not built yet.
+
+Second review
+-------------
+
+Each case was run on the shortest simulation that shows it, on the schematic netlist of bit90 with the sized coils unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - case
+     - run and outcome
+     - covered by
+   * - S1
+     - bit90 and rtps3 turned the phase in opposite directions for a rising control code, so a cascade's word 8 would sit 191.25 deg from word 7.
+     - Held. With M3 on, S21 is at -98 deg against -6 deg with M1 and M2 on (57 GHz, tt), so in the plan's cell, where D = 1 turns M3 on, D = 1 lags, while equation (14) makes rtps3 lead as c rises. Fixed by one sign for every block (selected minus reference) and a cell in which D = 1 turns M1 and M2 on.
+     - ``figures_sense_lagging_fails`` (a lagging selected state reads -90 deg and fails), the ``states_swapped`` fault (open while phase_min is not met), and ``cascade5:*`` for the step between the two blocks' words.
+   * - S2
+     - Wiring inductance inside the cell is in no model, yet 15 pH in the shunt path can move bit90 out of its phase window.
+     - Held. At tt, 15 pH in series at MID moved the relative phase from 90.6 to 96.9 deg (lowest over the band), and 15 pH at VSS moved it to 70.8 deg with 8.6 dB of insertion loss. The sp bench now places the inductance of each port's drawn route in series at the port. The device buses and the wires between devices (11.5 pH on X, 7.8 pH on VSS in today's layout) are not modelled yet.
+     - ``wiring_bar_by_hand``, ``wiring_roles_apart`` and the sp bench. The inner wires are still open and named in the reasons of ``signoff/pending``.
+   * - S3
+     - A fallback to capacitance-only extraction lets a block pass without its wiring resistance.
+     - Held in part. At ss_hot, 2 ohm in series with M1 moved phase_min from 84.0 to 83.1 deg, while return loss rose from 10.97 dB to 11.3 dB at the input and 11.0 dB at the output rather than falling, so the row that moves is the phase. Fixed by signing off with rc only. Magic's resistance extraction works on bit90 and gives 1081 resistors, among them about 7.7 ohm of contact and via resistance for each finger of M3.
+     - ``parasitics = "rc"`` in ``signoff/bit90.toml``. No test checks the extracted resistors.
+   * - S4
+     - rtps3 could pass on one favourable coupler leak phase that the user is never told to match.
+     - Not built yet. The rule is written into the rtps3 part of ``doc/design.rst``.
+     - ``rtps3:*`` in ``signoff/pending``.
+
+Review of the changed plan
+--------------------------
+
+The plan as changed for S1 to S4 was reviewed by a reader who had only the requirements and the changed plan. The reader's figures come from ideal-element decks and a reduced Python model of rtps3, not from kit devices or layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - A wire between two devices carries the lagging state's shunt current but no coil current. With 15 pH on the X wire between C2 and M3, an ideal bench gave 97.3 deg at 60 GHz, and the same 15 pH placed at the X port gave 83.0 deg, so a port model can move the phase the wrong way by up to 14 deg.
+     - The layout writes each segment as a port segment (from the port to the first device) or an inner one. Only port segments are placed at the ports, and the inner ones are reported in ``build/models/bit90.spice`` and listed as not modelled.
+     - ``wiring_roles_apart``. The inner wires are not modelled, which the reasons in ``signoff/pending`` state.
+   * - C2
+     - Magic's resistance extraction can leave short wide nets lumped, and a hand estimate from route lengths misses the via resistance (about 3.8 ohm for a ten-cut stack from Metal1 to TopMetal1 at typical).
+     - rc only, and a stand-in that counts via cuts if resistance extraction ever fails.
+     - The extracted netlist of bit90 was read once and holds resistors on IN, OUT, MID, X and VSS, including the contact and via stacks of each finger. No test covers it, and the stand-in is not built because extraction has not failed.
+   * - C3
+     - The coupler's leak phase had no reference, and a coupler whose isolation null lies in the band turns its leak phase by about 180 deg across it.
+     - The leak is bounded in magnitude at each frequency with its phase measured against the coupler's own S21 S31, and the bench adds it in the post.
+     - Not built yet. Written into the rtps3 part of ``doc/design.rst``.
+   * - C4
+     - With rtps3's total at 89.5 deg and bit90's phase between 84 and 96 deg, the step from word 7 to word 8 is about 6 deg at tt and can turn negative, so the claim of one 11.25 deg step was false. The issue that built bit90 also still defined the phase as D = 0 minus D = 1.
+     - The claim is dropped, the step is left to the cascade's rows, and ``doc/design.rst`` states that the new sign replaces the old definition.
+     - ``cascade5:*`` in ``signoff/pending``, ``figures_sense_lagging_fails`` and the ``states_swapped`` fault.
+   * - C5
+     - If the sizer read the route inductances of a layout in ``build/``, a clean clone (no layout when ``make sizes`` runs) would size differently from a working tree, and sizes would move with the routes in an unbounded second loop.
+     - The sizer does not read the routes today. When the joint refinement uses them, they are committed as numbers in ``design/bit90.tcl`` with their pass, inside the bounded extraction loop.
+     - ``[[rebuilt]]`` on a clean clone in CI, where ``make sizes`` runs before any layout exists.

@@ -59,7 +59,12 @@ proc ::gieps::netlist::models {sizes wiring} {
     append text [format ".param %s_q = %s\n" $block [format_value [dict get $sizes q]]]
     append text [format ".param %s_f0 = %sg\n" $block [format_value [dict get $sizes f0_ghz]]]
     dict for {net henries} $wiring {
-        append text [format ".param %s_lw_%s = %sp\n" $block [string tolower $net] [format_value [expr {$henries * 1e12}]]]
+        append text [format ".param %s_lw_%s = %sp\n" $block [string tolower $net] \
+            [format_value [expr {[dict get $henries port] * 1e12}]]]
+    }
+    append text "* device buses and wires between devices, in no bench\n"
+    dict for {net henries} $wiring {
+        append text [format "* %s inner %s pH\n" $net [format_value [expr {[dict get $henries inner] * 1e12}]]]
     }
     return $text
 }

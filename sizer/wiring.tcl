@@ -39,7 +39,10 @@ proc ::gieps::wiring::bar {length width thickness} {
     return $value
 }
 
-# the layout's route file: NET length_um width_um layer, one line per segment
+# The layout's route file has one line per drawn segment, NET ROLE length_um
+# width_um layer. A port segment lies between the port and the first device on
+# the net, and an inner one is a device bus or a wire between devices. Returns
+# the inductance in H of the port segments and of the inner ones of each net.
 proc ::gieps::wiring::routes {path layers} {
     variable nets
     if {![file readable $path]} {
@@ -50,6 +53,9 @@ proc ::gieps::wiring::routes {path layers} {
     close $channel
 
     set henries [dict create]
+    foreach net $nets {
+        dict set henries $net {port 0.0 inner 0.0 seen 0}
+    }
     set number 0
     foreach line $lines {
         incr number
@@ -58,23 +64,22 @@ proc ::gieps::wiring::routes {path layers} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        lassign $fields net length width layer
-        if {[llength $fields] != 4 || $net ni $nets
+        lassign $fields net role length width layer
+        if {[llength $fields] != 5 || $net ni $nets || $role ni {port inner}
                 || ![string is double -strict $length] || !($length > 0)
                 || ![string is double -strict $width] || !($width > 0)
                 || ![dict exists $layers $layer]} {
             error "$path:$number: not a route line: $line"
         }
-        set value [bar $length $width [dict get $layers $layer]]
-        if {[dict exists $henries $net]} {
-            set value [expr {$value + [dict get $henries $net]}]
-        }
-        dict set henries $net $value
+        set value [expr {[dict get $henries $net $role] + [bar $length $width [dict get $layers $layer]]}]
+        dict set henries $net $role $value
+        dict set henries $net seen 1
     }
     foreach net $nets {
-        if {![dict exists $henries $net]} {
+        if {![dict get $henries $net seen]} {
             error "$path has no route for $net"
         }
+        dict unset henries $net seen
     }
     return $henries
 }

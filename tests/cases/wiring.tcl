@@ -21,24 +21,36 @@ proc route_file {name text} {
     return $path
 }
 
-set routes "IN 10 3 TopMetal2\nOUT 10 3 TopMetal2\nMID 5 2 TopMetal1\nMID 5 2 TopMetal1\nX 4 2 Metal5\nVSS 20 10 TopMetal1\n"
+set routes "IN port 10 3 TopMetal2\nIN inner 6 1 Metal5\nOUT port 10 3 TopMetal2\nMID port 5 2 TopMetal1\nMID port 5 2 TopMetal1\nX port 4 2 Metal5\nX inner 12 1 Metal5\nVSS inner 20 10 TopMetal1\n"
 
 check wiring_segments_add {
     set henries [::gieps::wiring::routes [route_file add $routes] $layers]
-    relative [dict get $henries MID] [expr {2.0 * [::gieps::wiring::bar 5.0 2.0 2.0]}] 1e-9 MID
-    relative [dict get $henries IN] [::gieps::wiring::bar 10.0 3.0 3.0] 1e-9 IN
+    relative [dict get $henries MID port] [expr {2.0 * [::gieps::wiring::bar 5.0 2.0 2.0]}] 1e-9 MID
+    relative [dict get $henries IN port] [::gieps::wiring::bar 10.0 3.0 3.0] 1e-9 IN
+}
+
+check wiring_roles_apart {
+    set henries [::gieps::wiring::routes [route_file roles $routes] $layers]
+    relative [dict get $henries X port] [::gieps::wiring::bar 4.0 2.0 0.49] 1e-9 "X port"
+    relative [dict get $henries X inner] [::gieps::wiring::bar 12.0 1.0 0.49] 1e-9 "X inner"
+    expect {[dict get $henries VSS port] == 0.0} "VSS has no port segment but [dict get $henries VSS port] H"
+    expect {[dict get $henries OUT inner] == 0.0} "OUT has no inner segment but [dict get $henries OUT inner] H"
 }
 
 check wiring_net_missing {
-    refuses {::gieps::wiring::routes [route_file missing [regsub {X 4 2 Metal5\n} $routes ""]] $layers} "* has no route for X"
+    refuses {::gieps::wiring::routes [route_file missing [regsub -all {X [a-z]+ [0-9]+ [0-9]+ Metal5\n} $routes ""]] $layers} "* has no route for X"
 }
 
 check wiring_line_garbled {
-    refuses {::gieps::wiring::routes [route_file garbled "$routes\nOUT ten 3 TopMetal2\n"] $layers} "*:8: not a route line: OUT ten 3 TopMetal2"
+    refuses {::gieps::wiring::routes [route_file garbled "$routes\nOUT port ten 3 TopMetal2\n"] $layers} "*:10: not a route line: OUT port ten 3 TopMetal2"
+}
+
+check wiring_role_unknown {
+    refuses {::gieps::wiring::routes [route_file role "$routes\nOUT middle 1 1 Metal5\n"] $layers} "*not a route line: OUT middle 1 1 Metal5"
 }
 
 check wiring_layer_unknown {
-    refuses {::gieps::wiring::routes [route_file layer "$routes\nIN 1 1 Metal9\n"] $layers} "*not a route line: IN 1 1 Metal9"
+    refuses {::gieps::wiring::routes [route_file layer "$routes\nIN port 1 1 Metal9\n"] $layers} "*not a route line: IN port 1 1 Metal9"
 }
 
 check wiring_file_missing {

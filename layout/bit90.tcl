@@ -1,0 +1,672 @@
+set layout_dir [file dirname [file normalize [info script]]]
+set root [file dirname $layout_dir]
+set block bit90
+set gds_path [file join $root build gds $block.gds]
+set wires_path [file join $root build layout $block.wires]
+
+# sizes
+# Source them in a child interpreter, where none of Magic's globals can meet them.
+proc read_sizes {path} {
+    set reader [interp create]
+    $reader eval [list source $path]
+    set sizes [dict create]
+    foreach name [$reader eval {info globals}] {
+        if {![$reader eval [list array exists $name]]} {
+            dict set sizes $name [$reader eval [list set $name]]
+        }
+    }
+    interp delete $reader
+    return $sizes
+}
+
+set sizes [read_sizes [file join $root design sizes $block.tcl]]
+
+proc size {name} {
+    global sizes
+    if {![dict exists $sizes $name]} {
+        error "design/sizes: $name is missing"
+    }
+    return [dict get $sizes $name]
+}
+
+# kit rules the drawing relies on
+# the generator puts a contact 0.19 um from each gate centre to centre, so fingers repeat at l + 0.38
+set contact_offset 0.19
+set tap_width 0.30
+# M1.e: 0.22 beside Metal1 wider than 0.3 um, which every ring becomes once it joins VSS
+set ring_space 0.22
+# the generator's gate ring: centre line 0.41 past the outer stripe and, through the gate
+# contacts, 0.22 past the gate edge
+set gate_ring_x 0.41
+set gate_contact_y 0.22
+set gate_ring_width 0.16
+set bus_height 1.0
+# the MID and OUT buses run side by side; 1.2 um apart they couple about as little as IN and MID
+set bus_gap 1.2
+set tower_side 2.0
+set vss_height 2.4
+set tm1_space 1.64
+set tm2_space 2.0
+
+# drawing helpers
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+proc paint_rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc paint_box {layer area} {
+    paint_rect $layer {*}$area
+}
+
+proc grown {area by} {
+    lassign $area x0 y0 x1 y1
+    return [list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]]
+}
+
+proc centre {area} {
+    lassign $area x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# metal levels low to high over one box, vias between
+# Each via is inset so that its cuts keep the kit's enclosure: 0.05 for Via1 to Via4 and 0.42 of
+# TopMetal1 round TopVia1; TopVia2's 0.5 comes from Magic's own border.
+proc via_stack {area low high} {
+    set inset {1 0.045 2 0.045 3 0.045 4 0.045 5 0.32 6 0.0}
+    for {set level $low} {$level <= $high} {incr level} {
+        paint_box m$level $area
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        paint_box via$level [grown $area [expr {-[dict get $inset $level]}]]
+    }
+}
+
+# interval list minus the gaps, each gap given as {centre half}
+proc cut_gaps {from to gaps} {
+    set pieces [list [list $from $to]]
+    foreach gap $gaps {
+        lassign $gap middle half
+        set kept {}
+        foreach piece $pieces {
+            lassign $piece a b
+            if {$middle + $half <= $a || $middle - $half >= $b} {
+                lappend kept $piece
+                continue
+            }
+            if {$middle - $half > $a} {lappend kept [list $a [expr {$middle - $half}]]}
+            if {$middle + $half < $b} {lappend kept [list [expr {$middle + $half}] $b]}
+        }
+        set pieces $kept
+    }
+    return $pieces
+}
+
+# straight run of tap on a centre line
+# A gap {centre wire_half} keeps the diffusion whole but leaves out contacts and Metal1 where a
+# Metal1 wire crosses.
+proc tap_run {kind direction at from to gaps} {
+    global tap_width ring_space
+    if {$kind eq "ptap"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    set half [expr {$tap_width / 2.0}]
+    set metal_gaps {}
+    set contact_gaps {}
+    foreach gap $gaps {
+        lassign $gap middle wire_half
+        lappend metal_gaps [list $middle [expr {$wire_half + $ring_space}]]
+        lappend contact_gaps [list $middle [expr {$wire_half + $ring_space + 0.05}]]
+    }
+    set shapes [list [list $diffusion [list [list [expr {$from - $half}] [expr {$to + $half}]]] $half]]
+    lappend shapes [list $contact [cut_gaps [expr {$from - 0.08}] [expr {$to + 0.08}] $contact_gaps] 0.08]
+    lappend shapes [list m1 [cut_gaps [expr {$from - $half}] [expr {$to + $half}] $metal_gaps] $half]
+    foreach shape $shapes {
+        lassign $shape layer pieces across
+        foreach piece $pieces {
+            lassign $piece a b
+            if {$layer eq $contact && $b - $a < 0.16} continue
+            if {$direction eq "v"} {
+                paint_rect $layer [expr {$at - $across}] $a [expr {$at + $across}] $b
+            } else {
+                paint_rect $layer $a [expr {$at - $across}] $b [expr {$at + $across}]
+            }
+        }
+    }
+}
+
+# tap ring on a centre line box, openings {side centre wire_half}
+proc tap_ring {kind line openings} {
+    global tap_width
+    lassign $line left bottom right top
+    set sides [dict create left [list v $left $bottom $top] right [list v $right $bottom $top] \
+        bottom [list h $bottom $left $right] top [list h $top $left $right]]
+    dict for {side spec} $sides {
+        set gaps {}
+        foreach opening $openings {
+            if {[lindex $opening 0] eq $side} {lappend gaps [lrange $opening 1 2]}
+        }
+        tap_run $kind {*}$spec $gaps
+    }
+    set half [expr {$tap_width / 2.0}]
+    return [list [expr {$left - $half}] [expr {$bottom - $half}] [expr {$right + $half}] [expr {$top + $half}]]
+}
+
+# kit generator, instance origin moved to x y
+proc place_device {device name x y orientation args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args doports 0
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+    select clear
+}
+
+# finger width on the 10 nm grid
+proc finger_width {total count} {
+    set width [expr {round(double($total) / $count * 100.0) / 100.0}]
+    if {$width < 0.3} {
+        error "finger of [format %.3f $width] um is under 0.3 um"
+    }
+    return $width
+}
+
+# Fold into an odd number of rows only, so that the top bus always takes the even stripes and the
+# bottom bus the odd ones.
+proc fold {count pitch widest} {
+    for {set rows 1} {$rows <= $count} {incr rows 2} {
+        if {$count % $rows == 0 && $count / $rows * $pitch <= $widest} {
+            return $rows
+        }
+    }
+    return 1
+}
+
+# switch in a ptap ladder, ring corner at x0 y0
+# Rows sit one to a bay and alternate in mirror, so the bus over a rung takes the stripes of both
+# rows beside it. Via1 and Metal2 cover only the half of a contact that faces its bus, which keeps
+# drain and source Metal2 from running side by side; the generator's own vias stay off, as they
+# left Metal2 islands under M2.d.
+proc draw_switch {name total count length x0 y0 widest} {
+    global contact_offset tap_width bus_height ring_space gate_ring_x gate_contact_y gate_ring_width
+    set finger_pitch [expr {$length + 2 * $contact_offset}]
+    set wf [finger_width $total $count]
+    set rows [fold $count $finger_pitch $widest]
+    set fingers [expr {$count / $rows}]
+    if {$wf < 0.43} {
+        error "$name: a finger of $wf um leaves no room for Via1"
+    }
+    set clearance [expr {$gate_ring_width / 2.0 + $ring_space + $tap_width / 2.0}]
+    set ring_x [expr {$fingers * $finger_pitch / 2.0 + $gate_ring_x + $clearance}]
+    set half_row [expr {$wf / 2.0 + $gate_contact_y + $clearance}]
+    set left [expr {$x0 + $tap_width / 2.0}]
+    set cx [expr {$left + $ring_x}]
+    set right [expr {$cx + $ring_x}]
+    set bottom [expr {$y0 + $tap_width / 2.0}]
+    set top [expr {$bottom + 2 * $rows * $half_row}]
+    set outer_right [expr {$right + $tap_width / 2.0}]
+
+    # rows and ladder
+    set rows_y {}
+    set openings {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$bottom + (2 * $row + 1) * $half_row}]
+        lappend rows_y $y
+        lappend openings [list right $y 0.15]
+        place_device sg13_lv_nmos ${name}_$row $cx $y "" w $wf l $length nf $fingers m 1 guard 0 \
+            viasrc 0 viadrn 0 viagate 0 conn_gates 1 gate_ring 1 topc 1 botc 1
+    }
+    set ring [tap_ring ptap [list $left $bottom $right $top] $openings]
+    for {set rung 1} {$rung < $rows} {incr rung} {
+        tap_run ptap h [expr {$bottom + 2 * $rung * $half_row}] $left $right {}
+    }
+
+    # gates out on the right
+    set gate_x [expr {$cx + $fingers * $finger_pitch / 2.0 + $gate_ring_x - $gate_ring_width / 2.0}]
+    set join_x [expr {$outer_right + $ring_space + 0.15}]
+    foreach y $rows_y {
+        paint_rect m1 $gate_x [expr {$y - 0.15}] [expr {$join_x + 0.15}] [expr {$y + 0.15}]
+    }
+    paint_rect m1 [expr {$join_x - 0.15}] [expr {[lindex $rows_y 0] - 0.15}] \
+        [expr {$join_x + 0.15}] [expr {[lindex $rows_y end] + 0.15}]
+    set middle_y [lindex $rows_y [expr {$rows / 2}]]
+
+    # buses over the sides and rungs
+    set buses {}
+    for {set rung 0} {$rung <= $rows} {incr rung} {
+        set y [expr {$bottom + 2 * $rung * $half_row}]
+        set bus [list [expr {$x0 + 0.4}] [expr {$y - $bus_height / 2.0}] \
+            [expr {$outer_right - 0.4}] [expr {$y + $bus_height / 2.0}]]
+        via_stack $bus 2 3
+        lappend buses $bus
+    }
+
+    # stripes
+    set contact_half [expr {($wf - 0.14) / 2.0}]
+    set stagger [expr {min(0.10, $contact_half - 0.245)}]
+    set even {}
+    set odd {}
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+        set x [expr {$cx + ($stripe - $fingers / 2.0) * $finger_pitch}]
+        if {$stripe % 2 == 0} {lappend even $x} else {lappend odd $x}
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [lindex $rows_y $row]
+            if {($stripe % 2 == 0) == ($row % 2 == 0)} {
+                set bus_y [lindex [centre [lindex $buses [expr {$row + 1}]]] 1]
+                paint_rect via1 [expr {$x - 0.10}] [expr {$y + $stagger}] \
+                    [expr {$x + 0.10}] [expr {$y + $contact_half - 0.045}]
+                paint_rect m2 [expr {$x - 0.14}] [expr {$y + $stagger - 0.05}] [expr {$x + 0.14}] $bus_y
+            } else {
+                set bus_y [lindex [centre [lindex $buses $row]] 1]
+                paint_rect via1 [expr {$x - 0.10}] [expr {$y - $contact_half + 0.045}] \
+                    [expr {$x + 0.10}] [expr {$y - $stagger}]
+                paint_rect m2 [expr {$x - 0.14}] $bus_y [expr {$x + 0.14}] [expr {$y - $stagger + 0.05}]
+            }
+        }
+    }
+
+    # inner buses up Metal4 to the outer ones, even at the left end, odd midway
+    set straps {}
+    if {$rows > 1} {
+        set even_strap [list [expr {$x0 + 0.4}] [lindex $buses 1 1] [expr {$x0 + 0.4 + 2.0}] [lindex $buses end 3]]
+        set odd_strap [list [expr {$cx - 1.0}] [lindex $buses 0 1] [expr {$cx + 1.0}] [lindex $buses end-1 3]]
+        foreach strap [list $even_strap $odd_strap] first {1 0} {
+            paint_box m4 $strap
+            for {set rung $first} {$rung <= $rows} {incr rung 2} {
+                lassign [lindex $buses $rung] - y0 - y1
+                via_stack [list [lindex $strap 0] $y0 [lindex $strap 2] $y1] 3 4
+            }
+        }
+        set straps [list $even_strap $odd_strap]
+    }
+
+    return [dict create ring $ring centre [list $cx [lindex [centre $ring] 1]] \
+        gate [list [expr {$join_x + 0.15}] $middle_y] buses $buses straps $straps \
+        top_bus [lindex $buses end] bottom_bus [lindex $buses 0] even $even odd $odd \
+        reach [expr {$half_row - $stagger}] rows $rows fingers $fingers width $wf]
+}
+
+# inverter device in its own tap ring, gate centre at x y; the gate leaves through the top and
+# each stripe through its own side, unless that side is the one it ties to
+proc inverter_device {device name width length x y tied} {
+    global contact_offset tap_width ring_space gate_contact_y
+    # The generator centres its bounding box, so with the gate contact on top only the gate sits
+    # 0.095 um below the cell origin.
+    place_device $device $name $x [expr {$y + 0.095}] "" w $width l $length nf 1 guard 0 \
+        viasrc 0 viadrn 0 viagate 0 conn_gates 0 gate_ring 0 topc 1 botc 0
+    set stripe [expr {$length / 2.0 + $contact_offset}]
+    set ring_x [expr {$stripe + 0.6}]
+    set ring_top [expr {$width / 2.0 + 0.30 + $ring_space + $tap_width / 2.0}]
+    set openings [list [list top $x 0.13]]
+    foreach side {left right} {
+        if {$side ne $tied} {lappend openings [list $side $y 0.10]}
+    }
+    set kind [expr {$device eq "sg13_lv_nmos" ? "ptap" : "ntap"}]
+    set ring [tap_ring $kind [list [expr {$x - $ring_x}] [expr {$y - $ring_top}] \
+        [expr {$x + $ring_x}] [expr {$y + $ring_top}]] $openings]
+    lassign $ring left bottom right top
+    set gate_y [expr {$y + $width / 2.0 + $gate_contact_y}]
+    paint_rect m1 [expr {$x - 0.13}] [expr {$gate_y - 0.08}] [expr {$x + 0.13}] [expr {$top + 0.4}]
+    paint_rect m1 [expr {$left - 0.3}] [expr {$y - 0.10}] [expr {$x - $stripe + 0.13}] [expr {$y + 0.10}]
+    paint_rect m1 [expr {$x + $stripe - 0.13}] [expr {$y - 0.10}] [expr {$right + 0.3}] [expr {$y + 0.10}]
+    return [dict create ring $ring gate_top [list $x [expr {$top + 0.4}]]]
+}
+
+# rppd on its side, Metal1 pads over its end contacts
+proc bias_resistor {name x y} {
+    set length [size rb_l_um]
+    place_device rppd $name $x $y 90 w [size rb_w_um] l $length bar 0 guard 0 vias 0
+    set reach [expr {$length / 2.0 + 0.28}]
+    foreach sign {-1 1} {
+        set end [expr {$x + $sign * $reach}]
+        paint_rect m1 [expr {$end - 0.15}] [expr {$y - 0.23}] [expr {$end + 0.15}] [expr {$y + 0.23}]
+    }
+    return [list [expr {$x - $reach}] [expr {$x + $reach}]]
+}
+
+# route legs for the wires file under the kit's conductor names; a stacked bar goes by its top metal
+proc leg {from to width layer} {
+    lassign $from x0 y0
+    lassign $to x1 y1
+    return [list [expr {abs($x1 - $x0) + abs($y1 - $y0)}] $width $layer]
+}
+
+proc path_length {legs} {
+    set total 0.0
+    foreach piece $legs {
+        set total [expr {$total + [lindex $piece 0]}]
+    }
+    return $total
+}
+
+proc longest {args} {
+    set best {}
+    foreach legs $args {
+        if {$best eq {} || [path_length $legs] > [path_length $best]} {set best $legs}
+    }
+    return $best
+}
+
+# one stripe, from its bus to its via
+proc stripe_leg {device x bus} {
+    set y [lindex [centre $bus] 1]
+    return [leg [list $x $y] [list $x [expr {$y + [dict get $device reach]}]] 0.28 Metal2]
+}
+
+proc far_stripe {xs from_x} {
+    set far [lindex $xs 0]
+    foreach x $xs {
+        if {abs($x - $from_x) > abs($far - $from_x)} {set far $x}
+    }
+    return $far
+}
+
+proc main {} {
+    global gds_path wires_path block bus_height bus_gap tower_side vss_height tm1_space tm2_space tap_width contact_offset
+
+    file delete -force $gds_path
+    drc off
+    cellname create $block
+    load $block
+    select top cell
+
+    # capacitor column, right edges aligned
+    set margin 0.3
+    set sides [dict create]
+    foreach cap {c2 c3} {
+        if {[size ${cap}_mim_w_um] != [size ${cap}_mim_l_um]} {
+            error "$cap MIM is not square"
+        }
+        dict set sides $cap [size ${cap}_mim_w_um]
+    }
+    set plate_of {{side} {expr {$side + 1.2}}}
+    set column [expr {max([apply $plate_of [dict get $sides c2]], [apply $plate_of [dict get $sides c3]])}]
+    set caps_right [expr {$margin + $column}]
+
+    # switches stacked, rings flush left for one Metal1 VSS rail; XM3 and XM2 share the ring side
+    # under the X bus
+    set switch_left [expr {$caps_right + 0.5}]
+    set tower_left [expr {$switch_left + 0.4}]
+    set widest [expr {[size m3_ng] * ([size m3_l_um] + 2 * $contact_offset) / 3.0 + 0.5}]
+    set m3 [draw_switch XM3 [size m3_w_um] [size m3_ng] [size m3_l_um] $switch_left \
+        [expr {$vss_height - $tap_width}] $widest]
+    set m2 [draw_switch XM2 [size m2_w_um] [size m2_ng] [size m2_l_um] $switch_left \
+        [expr {[lindex [dict get $m3 ring] 3] - $tap_width}] $widest]
+    set m1 [draw_switch XM1 [size m1_w_um] [size m1_ng] [size m1_l_um] $switch_left \
+        [expr {[lindex [dict get $m2 ring] 3] + $bus_height + $bus_gap - $tap_width}] $widest]
+    set x_bus [dict get $m3 top_bus]
+    set mid_bus [dict get $m2 top_bus]
+    set out_bus [dict get $m1 bottom_bus]
+    set in_bus [dict get $m1 top_bus]
+
+    # MIM capacitors, C3 on the VSS bar and C2 over the X bus
+    set c3_plate [apply $plate_of [dict get $sides c3]]
+    set c2_plate [apply $plate_of [dict get $sides c2]]
+    set c3_centre [list [expr {$caps_right - $c3_plate / 2.0}] [expr {$vss_height - 0.4 + $c3_plate / 2.0}]]
+    set c3_top_edge [expr {[lindex $c3_centre 1] + $c3_plate / 2.0}]
+    set c2_y [expr {max($c3_top_edge + 0.3 + $c2_plate / 2.0, [lindex $x_bus 3] - $c2_plate / 2.0)}]
+    set c2_centre [list [expr {$caps_right - $c2_plate / 2.0}] $c2_y]
+    foreach cap {c2 c3} centre [list $c2_centre $c3_centre] {
+        set side [dict get $sides $cap]
+        place_device cap_cmim X[string toupper $cap] {*}$centre "" w $side l $side
+    }
+    set top_plate {{centre side} {
+        lassign $centre x y
+        set half [expr {$side / 2.0 - 0.2}]
+        list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }}
+    set c2_top [apply $top_plate $c2_centre [dict get $sides c2]]
+    set c3_top [apply $top_plate $c3_centre [dict get $sides c3]]
+    set c2_bottom [grown $c2_top 0.8]
+    if {[lindex $c2_top 1] - [lindex $c3_top 3] < $tm1_space} {
+        error "C2 and C3 top plates are closer than $tm1_space um"
+    }
+
+    # right side, gate lines beyond the widest ring
+    set resistor_span [expr {[size rb_l_um] + 0.56}]
+    set ring_right 0.0
+    foreach device [list $m1 $m2 $m3] {
+        set ring_right [expr {max($ring_right, [lindex [dict get $device gate] 0])}]
+    }
+    set line_x [expr {max($ring_right + 0.5, $margin + 2.2 + $resistor_span + 0.6)}]
+    set far_end [expr {$line_x - 0.6}]
+    set cell_width [expr {$line_x + 2 * 0.6 + 0.15 + $margin}]
+
+    # VSS bar, and the rail up the rings' left sides
+    set vss_bar [list 0 0 $cell_width $vss_height]
+    via_stack $vss_bar 1 5
+    paint_rect m1 [expr {$switch_left - 0.2}] [expr {$vss_height - 0.1}] \
+        [expr {$switch_left + $tap_width}] [lindex [dict get $m1 ring] 3]
+
+    # X: C3's top plate over TopMetal2 to a tower on XM3's lowest X bus, C2's bottom plate down a
+    # tab onto the X bus under XM2
+    set x_low [lindex [dict get $m3 buses] 1]
+    set x_tower [list $tower_left [expr {[lindex [centre $x_low] 1] - $tower_side / 2.0}] \
+        [expr {$tower_left + $tower_side}] [expr {[lindex [centre $x_low] 1] + $tower_side / 2.0}]]
+    if {[lindex $x_tower 3] > [lindex $c3_top 3] || [lindex $x_tower 1] < [lindex $c3_top 1]} {
+        error "the X tower is beyond C3's top plate"
+    }
+    via_stack $x_tower 3 7
+    paint_box via6 $c3_top
+    paint_box m7 $c3_top
+    paint_rect m7 [expr {[lindex $c3_top 2] - $tower_side}] [lindex $x_tower 1] [lindex $x_tower 2] [lindex $x_tower 3]
+    set x_port [list 0 [expr {[lindex $c3_centre 1] - 1.0}] [lindex $c3_top 0] [expr {[lindex $c3_centre 1] + 1.0}]]
+    set x_tab [list [expr {$caps_right - 0.5}] [lindex $x_bus 1] [expr {$caps_right + 0.5}] [lindex $x_bus 3]]
+    if {[lindex $x_tab 1] < [lindex $c2_bottom 1] || [lindex $x_tab 3] > [lindex $c2_bottom 3]} {
+        error "the X bus misses C2's bottom plate"
+    }
+    paint_rect m2 [lindex $x_tab 0] [lindex $x_bus 1] [lindex $x_bus 2] [lindex $x_bus 3]
+    via_stack $x_tab 2 5
+
+    # MID: C2's top plate over TopMetal2 to a tower on the MID bus
+    set mid_tower [list $tower_left [expr {[lindex $mid_bus 3] - $tower_side}] \
+        [expr {$tower_left + $tower_side}] [lindex $mid_bus 3]]
+    via_stack $mid_tower 3 7
+    set x_top [expr {max([lindex $c3_top 3], [lindex $x_tower 3])}]
+    set mid_via [list [lindex $c2_top 0] [expr {max([lindex $c2_top 1], $x_top + $tm2_space)}] {*}[lrange $c2_top 2 3]]
+    paint_box via6 $mid_via
+    paint_box m7 $mid_via
+    paint_rect m7 [expr {[lindex $c2_top 2] - $tower_side}] [lindex $mid_via 1] \
+        [lindex $c2_top 2] [expr {max([lindex $mid_tower 3], [lindex $mid_via 1] + $tower_side)}]
+    paint_rect m7 [expr {[lindex $c2_top 2] - $tower_side}] [lindex $mid_tower 1] [lindex $mid_tower 2] [lindex $mid_tower 3]
+    set mid_y [expr {max([lindex $c2_centre 1], [lindex $mid_via 1] + 1.0)}]
+    set mid_port [list 0 [expr {$mid_y - 1.0}] [lindex $c2_top 0] [expr {$mid_y + 1.0}]]
+
+    # IN and OUT: towers on the two ends of XM1, straps to the edges
+    set in_tower [list $tower_left [lindex $in_bus 1] [expr {$tower_left + $tower_side}] \
+        [expr {[lindex $in_bus 1] + $tower_side}]]
+    via_stack $in_tower 3 7
+    set in_port [list 0 [lindex $in_tower 1] [lindex $in_tower 0] [lindex $in_tower 3]]
+    set out_right [expr {max([lindex $out_bus 2], [lindex $in_tower 2] + $tm2_space + $tower_side)}]
+    set out_tower [list [expr {$out_right - $tower_side}] [lindex $out_bus 1] \
+        $out_right [expr {[lindex $out_bus 1] + $tower_side}]]
+    paint_rect m2 [lindex $out_bus 0] [lindex $out_bus 1] $out_right [lindex $out_bus 3]
+    paint_rect m3 [lindex $out_bus 0] [lindex $out_bus 1] $out_right [lindex $out_bus 3]
+    via_stack $out_tower 3 7
+    set out_port [list $out_right [lindex $out_tower 1] $cell_width [lindex $out_tower 3]]
+
+    # bias resistors above XM1, G ends to the right
+    # Keep them 1.2 um apart so that their pSD and EXTBlock stay 0.31 um clear of each other.
+    set band_bottom [expr {[lindex $in_tower 3] + 0.3}]
+    set resistor_x [expr {$far_end - $resistor_span / 2.0}]
+    set ends {}
+    foreach index {1 2 3} {
+        set y [expr {$band_bottom + ($index - 1) * 1.2}]
+        lassign [bias_resistor XR$index $resistor_x $y] near far
+        dict set ends $index [list $near $far $y]
+    }
+    set cell_height [expr {$band_bottom + 2.4 + 0.8}]
+
+    # gate lines, XM1's innermost so that none cross
+    foreach index {1 2 3} device [list $m1 $m2 $m3] {
+        lassign [dict get $device gate] gx gy
+        lassign [dict get $ends $index] near far ry
+        set x [expr {$line_x + ($index - 1) * 0.6}]
+        paint_rect m1 [expr {$gx - 0.3}] [expr {$gy - 0.15}] [expr {$x + 0.15}] [expr {$gy + 0.15}]
+        paint_rect m1 [expr {$x - 0.15}] [expr {$gy - 0.15}] [expr {$x + 0.15}] [expr {$ry + 0.15}]
+        paint_rect m1 $far [expr {$ry - 0.15}] [expr {$x + 0.15}] [expr {$ry + 0.15}]
+    }
+
+    # control inverter above C2
+    set inverter_y [expr {[lindex $c2_bottom 3] + 1.8}]
+    set pmos_x [expr {$margin + 1.6}]
+    set nmos_x [expr {$pmos_x + 2.9}]
+    set pmos [inverter_device sg13_lv_pmos XMP [size mp_w_um] [size mp_l_um] $pmos_x $inverter_y left]
+    set nmos [inverter_device sg13_lv_nmos XMN [size mn_w_um] [size mn_l_um] $nmos_x $inverter_y right]
+    paint_rect nwell {*}[grown [dict get $pmos ring] 0.3]
+
+    # VSS to the rail, VDD to the left edge
+    lassign [dict get $nmos ring] n_left n_bottom n_right n_top
+    paint_rect m1 [expr {$n_right - $tap_width}] [expr {$inverter_y - 0.10}] \
+        [expr {$switch_left + $tap_width}] [expr {$inverter_y + 0.10}]
+    lassign [dict get $pmos ring] p_left p_bottom p_right p_top
+    set vdd_port [list 0 [expr {$p_bottom + 0.2}] [expr {$p_left + 0.3}] [expr {$p_bottom + 0.6}]]
+
+    # D to XR1, XR2 and the left edge
+    lassign [dict get $pmos gate_top] pgx pgy
+    lassign [dict get $nmos gate_top] ngx ngy
+    set d_y [expr {max($pgy, $ngy)}]
+    paint_rect m1 $pgx [expr {$d_y - 0.15}] $ngx [expr {$d_y + 0.15}]
+    paint_rect m1 [expr {$pgx - 0.13}] [expr {min($pgy, $ngy) - 0.2}] [expr {$pgx + 0.13}] $d_y
+    paint_rect m1 [expr {$ngx - 0.13}] [expr {min($pgy, $ngy) - 0.2}] [expr {$ngx + 0.13}] $d_y
+    lassign [dict get $ends 1] r1_near r1_far r1_y
+    lassign [dict get $ends 2] r2_near r2_far r2_y
+    paint_rect m1 [expr {$r1_near - 0.15}] [expr {$d_y - 0.15}] [expr {$r1_near + 0.15}] [expr {$r2_y + 0.15}]
+    paint_rect m1 $pgx [expr {$d_y - 0.15}] [expr {$r1_near + 0.15}] [expr {$d_y + 0.15}]
+    set d_port [list 0 [expr {$d_y - 0.15}] $pgx [expr {$d_y + 0.15}]]
+
+    # DN up Metal2 to XR3
+    lassign [dict get $ends 3] r3_near r3_far r3_y
+    set dn_x [expr {($p_right + $n_left) / 2.0}]
+    paint_rect m1 [expr {$dn_x - 0.15}] [expr {$inverter_y - 0.145}] [expr {$dn_x + 0.15}] [expr {$inverter_y + 0.145}]
+    paint_rect via1 [expr {$dn_x - 0.10}] [expr {$inverter_y - 0.10}] [expr {$dn_x + 0.10}] [expr {$inverter_y + 0.10}]
+    paint_rect m2 [expr {$dn_x - 0.14}] [expr {$inverter_y - 0.15}] [expr {$dn_x + 0.14}] [expr {$r3_y + 0.15}]
+    paint_rect m2 [expr {min($dn_x, $r3_near) - 0.15}] [expr {$r3_y - 0.15}] \
+        [expr {max($dn_x, $r3_near) + 0.15}] [expr {$r3_y + 0.15}]
+    paint_rect via1 [expr {$r3_near - 0.10}] [expr {$r3_y - 0.10}] [expr {$r3_near + 0.10}] [expr {$r3_y + 0.10}]
+
+    # ports, in the schematic's order; VSS sits under the middle of XM3
+    set vss_x [lindex [dict get $m3 centre] 0]
+    set vss_port [list [expr {$vss_x - 1.0}] 0 [expr {$vss_x + 1.0}] $vss_height]
+    set index 0
+    foreach {name layer area} [list IN m7 $in_port OUT m7 $out_port MID m7 $mid_port X m7 $x_port \
+        D m1 $d_port VDD m1 $vdd_port VSS m5 $vss_port] {
+        paint_box $layer $area
+        box values {*}[lmap value $area {um $value}]
+        label $name c $layer
+        select area label
+        port make [incr index]
+        select clear
+    }
+
+    # route from each port label to the farthest terminal of its net
+    set routes [dict create]
+
+    set start [centre $in_port]
+    set tower [centre $in_tower]
+    set far [far_stripe [dict get $m1 even] [lindex $tower 0]]
+    set y [lindex [centre $in_bus] 1]
+    dict set routes IN [list [leg $start $tower $tower_side TopMetal2] \
+        [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $m1 $far $in_bus]]
+
+    set start [centre $out_port]
+    set tower [centre $out_tower]
+    set far [far_stripe [dict get $m1 odd] [lindex $tower 0]]
+    set y [lindex [centre $out_bus] 1]
+    dict set routes OUT [list [leg $start $tower $tower_side TopMetal2] \
+        [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $m1 $far $out_bus]]
+
+    set start [centre $mid_port]
+    set tower [centre $mid_tower]
+    set far [far_stripe [dict get $m2 even] [lindex $tower 0]]
+    set y [lindex [centre $mid_bus] 1]
+    dict set routes MID [list [leg $start $tower $tower_side TopMetal2] \
+        [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $m2 $far $mid_bus]]
+
+    # X reaches XM3's lowest bus from its tower, and every higher bus up the strap
+    set start [centre $x_port]
+    set tower [centre $x_tower]
+    set far [far_stripe [dict get $m3 even] [lindex $tower 0]]
+    set candidates {}
+    set buses [dict get $m3 buses]
+    for {set rung 1} {$rung < [llength $buses]} {incr rung 2} {
+        set bus [lindex $buses $rung]
+        set y [lindex [centre $bus] 1]
+        set legs [list [leg $start $tower $tower_side TopMetal2]]
+        if {$y != [lindex $tower 1]} {
+            lappend legs [leg $tower [list [lindex $tower 0] $y] $tower_side Metal4]
+        }
+        lappend legs [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $m3 $far $bus]
+        lappend candidates $legs
+    }
+    dict set routes X [longest {*}$candidates]
+
+    # VSS runs along the bar to XM3's bottom bus, and up the odd strap to the inner odd buses
+    set start [centre $vss_port]
+    set candidates {}
+    set bottom_far [far_stripe [dict get $m3 odd] [lindex $start 0]]
+    lappend candidates [list [leg $start [list $bottom_far [lindex $start 1]] $vss_height Metal5] \
+        [stripe_leg $m3 $bottom_far [lindex $buses 0]]]
+    foreach strap [lrange [dict get $m3 straps] 1 1] {
+        set strap_x [lindex [centre $strap] 0]
+        set far [far_stripe [dict get $m3 odd] $strap_x]
+        for {set rung 2} {$rung < [llength $buses]} {incr rung 2} {
+            set y [lindex [centre [lindex $buses $rung]] 1]
+            lappend candidates [list [leg $start [list $strap_x [lindex $start 1]] $vss_height Metal5] \
+                [leg [list $strap_x [lindex $start 1]] [list $strap_x $y] $tower_side Metal4] \
+                [leg [list $strap_x $y] [list $far $y] $bus_height Metal3] [stripe_leg $m3 $far [lindex $buses $rung]]]
+        }
+    }
+    set c3_centre_point [centre $c3_top]
+    lappend candidates [list [leg $start [list [lindex $c3_centre_point 0] [lindex $start 1]] $vss_height Metal5]]
+    dict set routes VSS [longest {*}$candidates]
+
+    # The first leg runs from the port to the first device's bus or plate and
+    # carries the coil's current, so it is the port's. The later legs are the
+    # device buses and the wires between devices.
+    set text ""
+    foreach net {IN OUT MID X VSS} {
+        set role port
+        foreach piece [dict get $routes $net] {
+            lassign $piece length width layer
+            if {$length >= 0.005} {
+                append text [format "%s %s %.2f %.2f %s\n" $net $role $length $width $layer]
+            }
+            set role inner
+        }
+    }
+    file mkdir [file dirname $wires_path]
+    set channel [open $wires_path w]
+    puts -nonewline $channel $text
+    close $channel
+
+    puts [format "bit90 cell %.2f x %.2f um" $cell_width $cell_height]
+    file mkdir [file dirname $gds_path]
+    select top cell
+    gds write $gds_path
+}
+
+if {[catch main message]} {
+    puts stderr "layout/bit90.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
