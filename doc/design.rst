@@ -105,6 +105,47 @@ Only resistance and capacitance extraction (``parasitics = "rc"``) is signed off
 
 On bit90 the extracted netlist holds 1081 resistors and 214 capacitors. The capacitances and the set of resistor values on each net are the same in every run, but the resistors are joined in a different order from run to run. Three runs of ``signoff run signoff/bit90.toml --only pex,spec`` on one GDS gave phase_min of 71.44, 71.44 and 72.14 deg at ss_hot (78.64, 78.64 and 79.18 deg at tt), so a figure can move by about 0.7 deg between two sign-offs of the same layout. Margins on the phase rows must cover this until its cause is found.
 
+Sign-off figures
+----------------
+
+The figures below are those of ``make test`` on a clean clone, run by ``.ci/run`` with an empty HOME on two cores (``taskset -c 0,1``), on the extracted rc netlist with the route inductance at the ports. The sizes have had no extraction pass, and the rows that are missed are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - phase_min (deg)
+     - at least 84
+     - 78.64
+     - 71.44
+     - 80.57
+   * - phase_max (deg)
+     - at most 96
+     - 91.28
+     - 81.28
+     - 93.11
+   * - insertion_loss (dB)
+     - at most 5
+     - 8.54
+     - 9.12
+     - 7.97
+   * - return_loss_in (dB)
+     - at least 10
+     - 9.52
+     - 9.87
+     - 9.50
+   * - return_loss_out (dB)
+     - at least 10
+     - 9.54
+     - 9.89
+     - 9.51
+
+The Monte Carlo row gave 0 of 40 samples within the phase window, the leakage row has no bench yet, and the area is 644 um2 against the stretch goal of 1500 um2. The stages took 0 s (sizes), 2 s (views), 1 s (Tcl suite) and 71 s (sign-off), of which DRC took 23 s, the specification 50 s and the faults 19 s. The faults were not simulated, because the row that each must break already fails.
+
 Layout
 ------
 

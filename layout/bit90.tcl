@@ -371,6 +371,17 @@ proc stripe_leg {device x bus} {
     return [leg [list $x $y] [list $x [expr {$y + [dict get $device reach]}]] 0.28 Metal2]
 }
 
+# port strap to its tower, then along the device bus to the farthest stripe
+proc bus_route {port tower device side bus} {
+    global tower_side bus_height
+    set start [centre $port]
+    set top [centre $tower]
+    set far [far_stripe [dict get $device $side] [lindex $top 0]]
+    set y [lindex [centre $bus] 1]
+    return [list [leg $start $top $tower_side TopMetal2] \
+        [leg [list [lindex $top 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $device $far $bus]]
+}
+
 proc far_stripe {xs from_x} {
     set far [lindex $xs 0]
     foreach x $xs {
@@ -580,26 +591,9 @@ proc main {} {
     # route from each port label to the farthest terminal of its net
     set routes [dict create]
 
-    set start [centre $in_port]
-    set tower [centre $in_tower]
-    set far [far_stripe [dict get $m1 even] [lindex $tower 0]]
-    set y [lindex [centre $in_bus] 1]
-    dict set routes IN [list [leg $start $tower $tower_side TopMetal2] \
-        [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $m1 $far $in_bus]]
-
-    set start [centre $out_port]
-    set tower [centre $out_tower]
-    set far [far_stripe [dict get $m1 odd] [lindex $tower 0]]
-    set y [lindex [centre $out_bus] 1]
-    dict set routes OUT [list [leg $start $tower $tower_side TopMetal2] \
-        [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $m1 $far $out_bus]]
-
-    set start [centre $mid_port]
-    set tower [centre $mid_tower]
-    set far [far_stripe [dict get $m2 even] [lindex $tower 0]]
-    set y [lindex [centre $mid_bus] 1]
-    dict set routes MID [list [leg $start $tower $tower_side TopMetal2] \
-        [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $m2 $far $mid_bus]]
+    dict set routes IN [bus_route $in_port $in_tower $m1 even $in_bus]
+    dict set routes OUT [bus_route $out_port $out_tower $m1 odd $out_bus]
+    dict set routes MID [bus_route $mid_port $mid_tower $m2 even $mid_bus]
 
     # X reaches XM3's lowest bus from its tower, and every higher bus up the strap
     set start [centre $x_port]
