@@ -45,22 +45,10 @@ proc ::gieps::bit90::size {design kit limits} {
     set w0 [expr {2.0 * $pi * $f0}]
     set phi [expr {$phase * $pi / 180.0}]
     set c1 [expr {$coff * $w1 * 1e-15}]
-    set l1 [::gieps::bridged_t::l1 $w0 $z0 $c1 $k $phi]
-    set c2 [::gieps::bridged_t::c2 $w0 $z0 $c1 $k $phi]
-    set slope [::gieps::bridged_t::slope_lag $z0 $l1 $c1 $c2 $k]
-    set step [expr {$w0 * 1e-5}]
-    set numeric [expr {([::gieps::bridged_t::phase_lag [expr {$w0 + $step}] $z0 $l1 $c1 $c2 $k]
-        - [::gieps::bridged_t::phase_lag [expr {$w0 - $step}] $z0 $l1 $c1 $c2 $k]) / (2.0 * $step)}]
-    if {abs($slope - $numeric) > 1e-3 * abs($numeric)} {
-        error [format "equation (5) gives a slope of %.6g s against %.6g s from equation (4)" $slope $numeric]
+    set form [::gieps::bridged_t::closed_form $w0 $z0 $c1 $k $phi]
+    foreach name {l1 c2 c3 l2} {
+        set $name [dict get $form $name]
     }
-    set c3 [expr {-$slope / $z0}]
-    foreach {name value} [list L1 $l1 C2 $c2 C3 $c3] {
-        if {!($value > 0)} {
-            error [format "%s = %.6g is not positive" $name $value]
-        }
-    }
-    set l2 [expr {1.0 / ($w0 * $w0 * $c3)}]
 
     # switches
     lassign [::gieps::mapping::fingers M1 $w1 $finger] m1_ng m1_wf m1_w

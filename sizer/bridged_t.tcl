@@ -38,3 +38,24 @@ proc ::gieps::bridged_t::slope_lag {z0 l1 c1 c2 k} {
         + $c1 * $c2 * $c2 * $z4 - 6.0 * $l1 * $c1 * $c2 * $z2}]
     return [expr {$num / ($z0 * $den)}]
 }
+
+# equations (6), (7), (10), (12) and (8) at one point, with (5) checked
+# against a centred difference of (4); lengths in H and F, phase in rad
+proc ::gieps::bridged_t::closed_form {w0 z0 c1 k phi} {
+    set l1 [l1 $w0 $z0 $c1 $k $phi]
+    set c2 [c2 $w0 $z0 $c1 $k $phi]
+    set slope [slope_lag $z0 $l1 $c1 $c2 $k]
+    set step [expr {$w0 * 1e-5}]
+    set numeric [expr {([phase_lag [expr {$w0 + $step}] $z0 $l1 $c1 $c2 $k]
+        - [phase_lag [expr {$w0 - $step}] $z0 $l1 $c1 $c2 $k]) / (2.0 * $step)}]
+    if {abs($slope - $numeric) > 1e-3 * abs($numeric)} {
+        error [format "equation (5) gives a slope of %.6g s against %.6g s from equation (4)" $slope $numeric]
+    }
+    set c3 [expr {-$slope / $z0}]
+    foreach {name value} [list L1 $l1 C2 $c2 C3 $c3] {
+        if {!($value > 0)} {
+            error [format "%s = %.6g is not positive" $name $value]
+        }
+    }
+    return [dict create l1 $l1 c2 $c2 c3 $c3 l2 [expr {1.0 / ($w0 * $w0 * $c3)}]]
+}
