@@ -4,18 +4,19 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS := bit90
+SIZED := bit90 rtps3
+LAID := bit90
 
 .PHONY: all sizes views signoff test suite kit figures clean
 
 all: sizes views figures
 
-sizes: $(BLOCKS:%=build/sizes/%.tcl)
+sizes: $(SIZED:%=build/sizes/%.tcl)
 
 build/sizes/%.tcl: design/%.tcl design/kit.tcl signoff/%.limits.toml $(wildcard sizer/*.tcl)
 	bin/gieps size $*
 
-views: $(BLOCKS:%=build/gds/%.gds) $(BLOCKS:%=build/cells/%.spice)
+views: $(LAID:%=build/gds/%.gds) $(LAID:%=build/cells/%.spice)
 
 # the models carry the wiring inductance of the drawn routes, so the netlist follows the layout
 build/cells/%.spice: design/sizes/%.tcl cells/%.spice.in build/gds/%.gds $(wildcard sizer/*.tcl)
@@ -38,7 +39,7 @@ signoff: sizes views
 kit:
 	tclsh benches/kit/kit.tcl
 
-suite:
+suite: views
 	tclsh tests/all.tcl
 
 # every stage is timed, and the open items are printed whatever the verdict

@@ -96,7 +96,9 @@ A port segment is in series with the coil that lands on that port, so the model 
      - 11.47
    * - VSS
      - 0
-     - 7.78 When the joint refinement is built, the route inductances enter it as numbers committed in ``design/bit90.tcl`` with the pass they came from, inside the same bounded loop as the extracted node capacitances, so that a clean clone reproduces the sizes without a layout.
+     - 7.78
+
+When the joint refinement is built, the route inductances enter it as numbers committed in ``design/bit90.tcl`` with the pass they came from, inside the same bounded loop as the extracted node capacitances, so that a clean clone reproduces the sizes without a layout.
 
 Extraction
 ----------

@@ -36,7 +36,7 @@ First review
      - high
      - The rms budget of rtps3 left out the coupler.
      - rtps3 is judged only through its coupler.
-     - Not built yet (``rtps3:*`` in ``signoff/pending``).
+     - Not built yet (``rtps3:*`` in ``signoff/pending``). The rms figures of ``bin/gieps size rtps3`` exclude the coupler, and ``doc/sizer.rst`` says so.
    * - R5
      - medium
      - The sized coils reached no bench, so sign-off judged a circuit that the sizer never produced.
@@ -46,7 +46,7 @@ First review
      - medium
      - The rtps3 design mode has no minimum inside its range, and its smallest MIM falls under the kit's smallest.
      - L_T is an input, and the design mode stops at a 3 fF MIM or 1 fF of drain capacitance.
-     - Not built yet (``rtps3:*``).
+     - ``rtps3_lsb_just_under_3_ff`` (B0's MIM at 2.995 fF stops the sizer), ``rtps3_lsb_just_over_3_ff``, ``rtps3_drain_under_wiring`` (B0's node just under and just over the wiring allowance) and ``rtps3_search_against_sweep`` (the minimax total within 0.1 deg of a 0.1 deg sweep). With L_T fixed at 220 pH the minimum lies inside the range, at 85.455 deg.
    * - R7
      - medium
      - ``m1_width_halved`` cannot fail insertion loss, because the L1 path is in parallel with M1.
@@ -76,7 +76,7 @@ First review
      - medium
      - Magic's cap_cmim generator refuses a side under 2 um, so a small switched MIM cannot be drawn as one generated device.
      - Such a capacitor is drawn as two MIMs in series, or as the kit's KLayout PCell read into Magic.
-     - The sizer stops on a side under 2 um (``sizes_mim_under_generator``). bit90's MIMs are above it. The rtps3 case is not built yet.
+     - The sizer stops on a side under 2 um for bit90 (``sizes_mim_under_generator``), and for rtps3 maps such a MIM onto two of twice the value in series (``rtps3_lsb_pair_drawn``) and stops when even the pair is under 2 um (``rtps3_lsb_just_over_3_ff``). rtps3's B0 is such a pair of 2.085 um MIMs. The rtps3 layout and its LVS are not built yet.
 
 Second review
 -------------
@@ -128,18 +128,22 @@ The plan as changed for S1 to S4 was reviewed by a reader who had only the requi
      - The layout writes each segment as a port segment (from the port to the first device) or an inner one. Only port segments are placed at the ports, and the inner ones are reported in ``build/models/bit90.spice`` and listed as not modelled.
      - ``wiring_roles_apart``. The inner wires are not modelled, which the reasons in ``signoff/pending`` state.
    * - C2
+     - not recorded
      - Magic's resistance extraction can leave short wide nets lumped, and a hand estimate from route lengths misses the via resistance (about 3.8 ohm for a ten-cut stack from Metal1 to TopMetal1 at typical).
      - rc only, and a stand-in that counts via cuts if resistance extraction ever fails.
      - The extracted netlist of bit90 was read once and holds resistors on IN, OUT, MID, X and VSS, including the contact and via stacks of each finger. No test covers it, and the stand-in is not built because extraction has not failed.
    * - C3
+     - not recorded
      - The coupler's leak phase had no reference, and a coupler whose isolation null lies in the band turns its leak phase by about 180 deg across it.
      - The leak is bounded in magnitude at each frequency with its phase measured against the coupler's own S21 S31, and the bench adds it in the post.
      - Not built yet. Written into the rtps3 part of ``doc/design.rst``.
    * - C4
+     - not recorded
      - With rtps3's total at 89.5 deg and bit90's phase between 84 and 96 deg, the step from word 7 to word 8 is about 6 deg at tt and can turn negative, so the claim of one 11.25 deg step was false. The issue that built bit90 also still defined the phase as D = 0 minus D = 1.
      - The claim is dropped, the step is left to the cascade's rows, and ``doc/design.rst`` states that the new sign replaces the old definition.
      - ``cascade5:*`` in ``signoff/pending``, ``figures_sense_lagging_fails`` and the ``states_swapped`` fault.
    * - C5
+     - not recorded
      - If the sizer read the route inductances of a layout in ``build/``, a clean clone (no layout when ``make sizes`` runs) would size differently from a working tree, and sizes would move with the routes in an unbounded second loop.
      - The sizer does not read the routes today. When the joint refinement uses them, they are committed as numbers in ``design/bit90.tcl`` with their pass, inside the bounded extraction loop.
      - ``[[rebuilt]]`` on a clean clone in CI, where ``make sizes`` runs before any layout exists.

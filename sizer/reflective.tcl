@@ -14,7 +14,11 @@ proc ::gieps::reflective::code_of_state {state bits} {
 }
 
 proc ::gieps::reflective::word_of_code {code bits} {
-    return [expr {((1 << $bits) - 1) & ~$code}]
+    set count [expr {1 << $bits}]
+    if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
+        error "code or word $code is outside 0 to [expr {$count - 1}]"
+    }
+    return [expr {($count - 1) & ~$code}]
 }
 
 proc ::gieps::reflective::state_of_word {word bits} {

@@ -40,9 +40,14 @@ check sizes_committed_equal_sizer {
     }
 }
 
-# the models file that the benches include holds the coils of the committed sizes
+# the models file that the benches include holds the coils of the committed sizes;
+# the case builds it, because a fresh clone has no build folder
 check sizes_models_hold_coils {
     set sizes [::gieps::inputs::read [file join $::harness::root design sizes bit90.tcl]]
+    set log [file join [scratch sizes_models] make.log]
+    if {[catch {exec make -C $::harness::root --no-print-directory build/cells/bit90.spice > $log 2>@1}]} {
+        error "make build/cells/bit90.spice failed, see $log"
+    }
     set path [file join $::harness::root build models bit90.spice]
     set channel [open $path r]
     set text [read $channel]

@@ -14,11 +14,15 @@ Both commands do all the set-up on a fresh machine that has the tools below. `.c
 | command | result |
 |---|---|
 | `bin/gieps size bit90` | element values and device sizes in `build/sizes/bit90.tcl` |
+| `bin/gieps size rtps3` | the design mode of the 3-bit reflective bit: its total phase, element values and device sizes in `build/sizes/rtps3.tcl` |
+| `bin/gieps bridged-t --phase-deg P --f0-ghz F --c1-ff C --k K` | one point of the bridged-T equations |
+| `bin/gieps reflective --lt-ph L --total-deg T --ratio R --bits N --f0-ghz F` | one point of the reflective-load equations |
+| `bin/gieps table 1`, `bin/gieps table 2` | the paper's Tables I and II recomputed beside the printed values |
 | `bin/gieps netlist bit90` | `build/cells/bit90.spice` and the coil and wiring values in `build/models/bit90.spice`, from the committed `design/sizes/bit90.tcl` |
 | `bin/gieps figures sp DIR` | the figures of an sp bench run from its data files |
 | `make kit` | measures the device figures and rewrites `design/kit.tcl` |
 
-`design/sizes/bit90.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/bit90.tcl` over it. The sign-off compares the two.
+`design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it. The sign-off compares the two. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`.
 
 ## Tools
 
