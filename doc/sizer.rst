@@ -219,7 +219,7 @@ Each bit i (B0 the smallest) is a cap_cmim of r 2^i C_V1-min in series with a gr
 
 For each total, the figure of merit is the worst rms error over nine combinations, the three switch corners of ``design/kit.tcl`` (tt, ss_hot, ff_cold) with the MIMs' area capacitance at 0.9, 1.0 and 1.1 of nominal, which is the spread of the kit's cap_bcs and cap_wcs sections (the perimeter part does not move with them). The load in this figure is not the ideal one of the equations. It holds the coil's series resistance w0 L_T / Q, each switch's on resistance (ron / W, in parallel with its node capacitance) when the bit is connected, its off node capacitance at that corner ((coff + cj) W plus the wiring) when it is not, and the wiring allowances, which do not move with the MIM spread. The search first evaluates ``scan_points`` totals evenly over its range and then runs ``refine_steps`` golden-section steps between the neighbours of the best one, so it evaluates at most scan_points + refine_steps + 3 totals. The chosen elements are then drawn on the grid (5 nm MIM sides, 10 nm finger widths), and the nine figures are given for the drawn devices.
 
-The sizer stops, naming the quantity and its value, when C_V1-min or C_Fix is not positive over the whole search range, when B0's MIM is under 3 fF (below which the kit's MIM model is not trusted), when a node's capacitance MIM / (r - 1) is not above its wiring allowance, when even two MIMs in series would need a side under 2 um, when a finger would be under 0.3 um, and when every switch of both loads on (B = 111) times the gate leakage per um of ``design/kit.tcl`` exceeds the leakage row. Every input of ``design/rtps3.tcl`` is checked as for bit90, and a failure writes nothing.
+The sizer stops, naming the quantity and its value, when C_V1-min or C_Fix is not positive over the whole search range, when B0's MIM is under 3 fF (a floor kept with margin over the smallest MIM that the kit's rules allow, about 2.1 fF), when a node's capacitance MIM / (r - 1) is not above its wiring allowance, when even two MIMs in series would need a side under 2 um, when a finger would be under 0.3 um, and when every switch of both loads on (B = 111) times the gate leakage per um of ``design/kit.tcl`` exceeds the leakage row. Every input of ``design/rtps3.tcl`` is checked as for bit90, and a failure writes nothing.
 
 Chosen point
 ~~~~~~~~~~~~
@@ -273,6 +273,42 @@ The worst is 5.532 deg, at ff_cold with the MIMs at 1.1. The minimax lies where 
      -
 
 The gate leakage with every switch of both loads on is 15.7 nA against the 100 nA row. The rms figure excludes the hybrid coupler, whose leakage adds a vector that does not turn with the state, so the rtps3 rows are judged only through the coupler once its bench exists. The node wiring allowance of 1 fF is more than half of B0's 1.71 fF node, so B0's off capacitance depends mostly on the wiring until an extraction replaces the allowance.
+
+L_T stays an input. The search was run once more on copies of ``design/rtps3.tcl`` with only ``lt_ph`` changed (``::gieps::rtps3::search`` and ``bin/gieps size rtps3``), to see how far 220 pH is from the best coil.
+
+.. list-table:: Worst rms error over the nine combinations against L_T
+   :header-rows: 1
+
+   * - L_T (pH)
+     - chosen total (deg)
+     - worst rms (deg)
+     - outcome of ``size``
+   * - 150
+     - 85.58
+     - 8.77
+     - sized
+   * - 190
+     - 85.65
+     - 6.52
+     - sized
+   * - 220
+     - 85.46
+     - 5.53
+     - sized, the committed point
+   * - 240
+     - 87.21
+     - 5.50
+     - stops, B0's MIM is 2.92 fF
+   * - 260
+     - 88.78
+     - 6.62
+     - stops, B0's MIM is 2.52 fF
+   * - 300
+     - 94.20
+     - 10.00
+     - stops, B0's MIM is 2.01 fF
+
+Unlike the ideal equations, whose worst case keeps falling as L_T grows, the figure is lowest at 240 pH of the coils tried and rises beyond it, because the fixed wiring on B0's node takes a growing share of that node. 220 pH is within 0.03 deg of the 240 pH figure and keeps B0 above 3 fF. The worst rms figures of this table are the search's, on undrawn elements.
 
 The ideal-equation figure of the plan (8.2 deg at 89.5 deg, with every capacitance scaled by 0.9 and 1.1) is reproduced by the same equations, 8.15 deg at 89.5 deg. The sizer's figure is lower because only the MIMs' area part moves with the spread, while the switches' capacitance and the wiring follow the transistor corners.
 

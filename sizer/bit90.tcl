@@ -28,7 +28,7 @@ proc ::gieps::bit90::size {design kit limits} {
     set wiring [$in $design port_wiring_ff min 0]
     set mid [$in $design mid_ff min 0]
     set x [$in $design x_ff min 0]
-    set pass [$in $design node_pass min 0 max 3]
+    set pass [::gieps::inputs::whole $design node_pass min 0 max 3]
 
     # device figures
     set coff [$in $kit coff_ff_per_um above 0]
@@ -85,5 +85,5 @@ proc ::gieps::bit90::size {design kit limits} {
         c2_mim_ff $c2_mim c2_mim_w_um $c2_side c2_mim_l_um $c2_side \
         c3_mim_ff $c3_mim c3_mim_w_um $c3_side c3_mim_l_um $c3_side \
         rb_w_um $rb_w rb_l_um $rb_l \
-        port_wiring_ff $wiring mid_ff $mid x_ff $x node_pass [expr {int($pass)}]]
+        port_wiring_ff $wiring mid_ff $mid x_ff $x node_pass $pass]
 }

@@ -51,11 +51,7 @@ proc ::gieps::command::reflective {arguments} {
     set lt [$in $given --lt-ph above 0]
     set total [$in $given --total-deg above 0 below 180]
     set ratio [$in $given --ratio above 1]
-    set bits [$in $given --bits min 1 max 6]
-    if {$bits != int($bits)} {
-        error "--bits = [dict get $given --bits] is not a whole number"
-    }
-    set bits [expr {int($bits)}]
+    set bits [::gieps::inputs::whole $given --bits min 1 max 6]
     set f0 [$in $given --f0-ghz above 0]
     set z0 [$in $given --z0-ohm above 0]
 

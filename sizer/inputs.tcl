@@ -59,6 +59,14 @@ proc ::gieps::inputs::number {values name args} {
     return [expr {double($value)}]
 }
 
+proc ::gieps::inputs::whole {values name args} {
+    set value [number $values $name {*}$args]
+    if {$value != int($value)} {
+        error "$name = [dict get $values $name] is not a whole number"
+    }
+    return [expr {int($value)}]
+}
+
 proc ::gieps::inputs::word {values name} {
     if {![dict exists $values $name]} {
         error "$name is missing"

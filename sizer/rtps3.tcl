@@ -1,7 +1,8 @@
 # sizing of the 3-bit reflective bit, design mode
 
 namespace eval ::gieps::rtps3 {
-    # below this the kit's MIM model is not trusted for the smallest bit
+    # floor on the smallest bit's MIM, with margin over the smallest that the
+    # kit's rules allow (about 2.1 fF)
     variable lsb_floor_ff 3.0
     variable corners {tt "" ss_hot _ss_hot ff_cold _ff_cold}
     variable spreads {0.9 1.0 1.1}
@@ -33,11 +34,7 @@ proc ::gieps::rtps3::requirement {design kit limits} {
     }
     set req [dict create]
     dict set req f0 [expr {[$in $design f0_ghz above 0] * 1e9}]
-    dict set req bits [$in $design bits min 1 max 6]
-    if {[dict get $req bits] != int([dict get $req bits])} {
-        error "bits = [dict get $design bits] is not a whole number"
-    }
-    dict set req bits [expr {int([dict get $req bits])}]
+    dict set req bits [::gieps::inputs::whole $design bits min 1 max 6]
     dict set req step [$in $design step_deg above 0 below 180]
     dict set req z0 [$in $design z0_ohm above 0]
     dict set req lt [expr {[$in $design lt_ph above 0] * 1e-12}]
@@ -50,15 +47,11 @@ proc ::gieps::rtps3::requirement {design kit limits} {
     dict set req total_min [$in $design total_min_deg above 0 below 180]
     dict set req total_max [$in $design total_max_deg above [dict get $req total_min] below 180]
     foreach name {scan_points refine_steps} {
-        set value [$in $design $name min 2 max 1000]
-        if {$value != int($value)} {
-            error "$name = [dict get $design $name] is not a whole number"
-        }
-        dict set req $name [expr {int($value)}]
+        dict set req $name [::gieps::inputs::whole $design $name min 2 max 1000]
     }
     dict set req load_wiring [$in $design load_wiring_ff min 0]
     dict set req node_wiring [$in $design node_wiring_ff above 0]
-    dict set req node_pass [expr {int([$in $design node_pass min 0 max 3])}]
+    dict set req node_pass [::gieps::inputs::whole $design node_pass min 0 max 3]
     dict set req w0 [expr {2.0 * $::gieps::pi * [dict get $req f0]}]
     dict set req leakage [dict get [::gieps::inputs::limit $limits leakage] max]
 

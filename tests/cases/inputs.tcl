@@ -27,6 +27,7 @@ foreach {name key value pattern} {
     finger_under_0_3     finger_um  0.29    "finger_um = 0.29 must be at least 0.3"
     length_under_min     l_um       0.12    "l_um = 0.12 must be at least 0.13"
     node_pass_four       node_pass  4       "node_pass = 4 must be at most 3"
+    node_pass_fraction   node_pass  1.5     "node_pass = 1.5 is not a whole number"
     node_capacitance     mid_ff     -1      "mid_ff = -1 must be at least 0"
     kit_unknown          kit        nokit   "kit = nokit is not supported*"
 } {

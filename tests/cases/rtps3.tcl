@@ -68,6 +68,7 @@ foreach {name key value pattern} {
     load_wiring_below  load_wiring_ff   -0.1    "load_wiring_ff = -0.1 must be at least 0"
     node_wiring_zero   node_wiring_ff   0       "node_wiring_ff = 0 must be above 0"
     node_pass_four     node_pass        4       "node_pass = 4 must be at most 3"
+    node_pass_fraction node_pass        1.5     "node_pass = 1.5 is not a whole number"
     lt_garbled         lt_ph            220pH   "lt_ph is not a number: 220pH"
     ratio_nan          ratio            nan     "ratio is not a number: nan"
     kit_unknown        kit              nokit   "kit = nokit is not supported*"
