@@ -39,7 +39,7 @@ signoff: sizes views
 kit:
 	tclsh benches/kit/kit.tcl
 
-suite: views
+suite:
 	tclsh tests/all.tcl
 
 # every stage is timed, and the open items are printed whatever the verdict

@@ -7,10 +7,7 @@ proc ::gieps::bit90::size {design kit limits} {
     set in ::gieps::inputs::number
 
     # requirement
-    ::gieps::inputs::kit [::gieps::inputs::word $design kit]
-    if {[::gieps::inputs::word $design kit] ne [::gieps::inputs::word $kit kit]} {
-        error "kit = [dict get $design kit] differs from the device figures' kit [dict get $kit kit]"
-    }
+    ::gieps::inputs::design_kit $design $kit
     set f0 [expr {[$in $design f0_ghz above 0] * 1e9}]
     set phase [$in $design phase_deg above 0 below 180]
     set z0 [$in $design z0_ohm above 0]

@@ -86,6 +86,15 @@ proc ::gieps::inputs::kit {name} {
     return $name
 }
 
+# the design's kit must be installed and be the kit of the device figures
+proc ::gieps::inputs::design_kit {design kit} {
+    set name [kit [word $design kit]]
+    if {$name ne [word $kit kit]} {
+        error "kit = $name differs from the device figures' kit [dict get $kit kit]"
+    }
+    return $name
+}
+
 # the bounds of one [[spec]] row of a limits file, as a dict with min and/or max
 proc ::gieps::inputs::limit {path row} {
     if {![file readable $path]} {

@@ -12,14 +12,19 @@ proc ::gieps::mapping::fingers {name total finger} {
     return [list $count $width [expr {round($count * $width * 100.0) / 100.0}]]
 }
 
-# side of a square cap_cmim for a capacitance, on the 5 nm grid
-proc ::gieps::mapping::mim_side {name capacitance kit} {
+# side of a square cap_cmim for a capacitance, off the grid
+proc ::gieps::mapping::mim_exact_side {name capacitance kit} {
     set area [dict get $kit mim_ff_per_um2]
     set edge [dict get $kit mim_ff_per_um]
-    if {$capacitance <= 0} {
+    if {!($capacitance > 0)} {
         error [format "%s MIM = %.3f fF is not positive" $name $capacitance]
     }
-    set side [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $capacitance)) / (2.0 * $area)}]
+    return [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $capacitance)) / (2.0 * $area)}]
+}
+
+# side of a square cap_cmim for a capacitance, on the 5 nm grid
+proc ::gieps::mapping::mim_side {name capacitance kit} {
+    set side [mim_exact_side $name $capacitance $kit]
     set side [expr {round($side * 200.0) / 200.0}]
     if {$side < 2.0} {
         error [format "%s MIM = %.3f fF needs a side of %.3f um, under the generator's 2 um" $name $capacitance $side]

@@ -28,10 +28,7 @@ proc ::gieps::rtps3::invert {a} {
 proc ::gieps::rtps3::requirement {design kit limits} {
     set in ::gieps::inputs::number
 
-    ::gieps::inputs::kit [::gieps::inputs::word $design kit]
-    if {[::gieps::inputs::word $design kit] ne [::gieps::inputs::word $kit kit]} {
-        error "kit = [dict get $design kit] differs from the device figures' kit [dict get $kit kit]"
-    }
+    ::gieps::inputs::design_kit $design $kit
     set req [dict create]
     dict set req f0 [expr {[$in $design f0_ghz above 0] * 1e9}]
     dict set req bits [::gieps::inputs::whole $design bits min 1 max 6]
@@ -81,16 +78,10 @@ proc ::gieps::rtps3::switch_figures {kit} {
 # series. One under the generator's 2 um side is drawn as two MIMs of twice
 # the value in series. With round set, sides are on the grid and checked.
 proc ::gieps::rtps3::capacitor {name value kit round} {
-    set area [dict get $kit mim_ff_per_um2]
-    set edge [dict get $kit mim_ff_per_um]
-    if {!($value > 0)} {
-        error [format "%s MIM = %.3f fF is not positive" $name $value]
-    }
     set count 1
     foreach tried {1 2} {
         set count $tried
-        set each [expr {$value * $count}]
-        set side [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $each)) / (2.0 * $area)}]
+        set side [::gieps::mapping::mim_exact_side $name [expr {$value * $count}] $kit]
         if {$side >= 2.0 - 0.0025} {
             break
         }
@@ -98,8 +89,8 @@ proc ::gieps::rtps3::capacitor {name value kit round} {
     if {$round} {
         set side [::gieps::mapping::mim_side $name [expr {$value * $count}] $kit]
     }
-    return [dict create area [expr {$area * $side * $side}] edge [expr {4.0 * $edge * $side}] \
-        count $count side $side]
+    return [dict create area [expr {[dict get $kit mim_ff_per_um2] * $side * $side}] \
+        edge [expr {4.0 * [dict get $kit mim_ff_per_um] * $side}] count $count side $side]
 }
 
 proc ::gieps::rtps3::capacitance {capacitor spread} {
