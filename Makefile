@@ -39,6 +39,11 @@ signoff: sizes views
 kit:
 	tclsh benches/kit/kit.tcl
 
+# size, views, extraction and back-annotation, three passes at most
+.PHONY: annotate
+annotate:
+	bin/annotate
+
 suite:
 	tclsh tests/all.tcl
 

@@ -47,6 +47,10 @@ set tower_side 2.0
 set vss_height 2.4
 set tm1_space 1.64
 set tm2_space 2.0
+set m5_space 0.3
+set mim_space 0.6
+# TopVia2 with 0.5 um of TopMetal1 and TopMetal2 round it
+set via2_side 1.9
 
 # drawing helpers
 proc on_grid {value} {
@@ -189,15 +193,10 @@ proc finger_width {total count} {
     return $width
 }
 
-# Fold into an odd number of rows only, so that the top bus always takes the even stripes and the
-# bottom bus the odd ones.
-proc fold {count pitch widest} {
-    for {set rows 1} {$rows <= $count} {incr rows 2} {
-        if {$count % $rows == 0 && $count / $rows * $pitch <= $widest} {
-            return $rows
-        }
-    }
-    return 1
+# half the height of a row, from its centre line to the rung's
+proc row_half {wf} {
+    global gate_contact_y gate_ring_width ring_space tap_width
+    return [expr {$wf / 2.0 + $gate_contact_y + $gate_ring_width / 2.0 + $ring_space + $tap_width / 2.0}]
 }
 
 # switch in a ptap ladder, ring corner at x0 y0
@@ -205,18 +204,20 @@ proc fold {count pitch widest} {
 # rows beside it. Via1 and Metal2 cover only the half of a contact that faces its bus, which keeps
 # drain and source Metal2 from running side by side; the generator's own vias stay off, as they
 # left Metal2 islands under M2.d.
-proc draw_switch {name total count length x0 y0 widest} {
+proc draw_switch {name total count rows length x0 y0} {
     global contact_offset tap_width bus_height ring_space gate_ring_x gate_contact_y gate_ring_width
     set finger_pitch [expr {$length + 2 * $contact_offset}]
     set wf [finger_width $total $count]
-    set rows [fold $count $finger_pitch $widest]
+    if {![string is integer -strict $rows] || $rows < 1 || $rows % 2 == 0 || $count % $rows != 0} {
+        error "$name: $count fingers do not fold into $rows rows, an odd number that divides them"
+    }
     set fingers [expr {$count / $rows}]
     if {$wf < 0.43} {
         error "$name: a finger of $wf um leaves no room for Via1"
     }
     set clearance [expr {$gate_ring_width / 2.0 + $ring_space + $tap_width / 2.0}]
     set ring_x [expr {$fingers * $finger_pitch / 2.0 + $gate_ring_x + $clearance}]
-    set half_row [expr {$wf / 2.0 + $gate_contact_y + $clearance}]
+    set half_row [row_half $wf]
     set left [expr {$x0 + $tap_width / 2.0}]
     set cx [expr {$left + $ring_x}]
     set right [expr {$cx + $ring_x}]
@@ -390,8 +391,29 @@ proc far_stripe {xs from_x} {
     return $far
 }
 
+# a MIM's plate (Metal5) side, and the half side of its top plate, grown where needed to hold a
+# TopVia2 inside the MIM
+proc mim_shape {name side} {
+    global via2_side
+    if {![string is double -strict $side] || $side < 2.0} {
+        error "$name MIM side $side um is under the generator's 2 um"
+    }
+    set half [expr {max($side / 2.0 - 0.2, $via2_side / 2.0)}]
+    return [dict create side $side plate [expr {$side + 1.2}] top_half $half reach [expr {max($half, 1.0)}]]
+}
+
+# up onto the 5 nm grid, 10 nm clear of the rule it meets
+proc clear_of {value} {
+    return [expr {ceil(($value + 0.01) * 200.0 - 1e-6) / 200.0}]
+}
+
+proc square {x y half} {
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
 proc main {} {
-    global gds_path wires_path block bus_height bus_gap tower_side vss_height tm1_space tm2_space tap_width contact_offset
+    global gds_path wires_path block bus_height bus_gap tower_side vss_height tm1_space tm2_space \
+        tap_width contact_offset m5_space mim_space via2_side
 
     file delete -force $gds_path
     drc off
@@ -399,57 +421,207 @@ proc main {} {
     load $block
     select top cell
 
-    # capacitor column, right edges aligned
-    set margin 0.3
-    set sides [dict create]
+    # MIM sizes
     foreach cap {c2 c3} {
         if {[size ${cap}_mim_w_um] != [size ${cap}_mim_l_um]} {
             error "$cap MIM is not square"
         }
-        dict set sides $cap [size ${cap}_mim_w_um]
     }
-    set plate_of {{side} {expr {$side + 1.2}}}
-    set column [expr {max([apply $plate_of [dict get $sides c2]], [apply $plate_of [dict get $sides c3]])}]
-    set caps_right [expr {$margin + $column}]
+    set c3_count [size c3_mims]
+    if {$c3_count ni {0 1 2}} {
+        error "c3_mims = $c3_count is not 0, 1 or 2"
+    }
+    set c2 [mim_shape C2 [size c2_mim_w_um]]
+    if {$c3_count > 0} {
+        set c3 [mim_shape C3 [size c3_mim_w_um]]
+    }
 
-    # switches stacked, rings flush left for one Metal1 VSS rail; XM3 and XM2 share the ring side
-    # under the X bus
+    # capacitor column, plates flush right, two C3 MIMs side by side; the inverter above it sets
+    # the least width
+    set margin 0.3
+    set column [dict get $c2 plate]
+    if {$c3_count == 1} {
+        set column [expr {max($column, [dict get $c3 plate])}]
+    } elseif {$c3_count == 2} {
+        # the two top plates' TopMetal1 stay apart, as no TopMetal1 may leave a MIM
+        set gap [expr {max($m5_space, [clear_of [expr {$tm1_space - [dict get $c3 plate] + 2.0 * [dict get $c3 top_half]}]])}]
+        set column [expr {max($column, 2 * [dict get $c3 plate] + $gap)}]
+    }
+    set pmos_x [expr {$margin + 1.6}]
+    set nmos_x [expr {$pmos_x + 2.9}]
+    set inverter_right [expr {$nmos_x + [size mn_l_um] / 2.0 + $contact_offset + 0.6 + $tap_width / 2.0}]
+    set caps_right [expr {max($margin + $column, $inverter_right + 0.1)}]
     set switch_left [expr {$caps_right + 0.5}]
-    set tower_left [expr {$switch_left + 0.4}]
-    set widest [expr {[size m3_ng] * ([size m3_l_um] + 2 * $contact_offset) / 3.0 + 0.5}]
-    set m3 [draw_switch XM3 [size m3_w_um] [size m3_ng] [size m3_l_um] $switch_left \
-        [expr {$vss_height - $tap_width}] $widest]
-    set m2 [draw_switch XM2 [size m2_w_um] [size m2_ng] [size m2_l_um] $switch_left \
-        [expr {[lindex [dict get $m3 ring] 3] - $tap_width}] $widest]
-    set m1 [draw_switch XM1 [size m1_w_um] [size m1_ng] [size m1_l_um] $switch_left \
-        [expr {[lindex [dict get $m2 ring] 3] + $bus_height + $bus_gap - $tap_width}] $widest]
+
+    # towers clear the top plates' TopMetal1
+    set shapes [list $c2]
+    if {$c3_count > 0} {
+        lappend shapes $c3
+    }
+    set top_right 0.0
+    foreach shape $shapes {
+        set top_right [expr {max($top_right, $caps_right - [dict get $shape plate] / 2.0 + [dict get $shape reach])}]
+    }
+    set tower_left [expr {max($switch_left + 0.4, [clear_of [expr {$top_right + $tm1_space}]])}]
+
+    # M3 and M2 stacked on the VSS bar, sharing the X bus; M1 is placed once the column is drawn
+    set m3 [draw_switch XM3 [size m3_w_um] [size m3_ng] [size m3_rows] [size m3_l_um] $switch_left \
+        [expr {$vss_height - $tap_width}]]
+    set m2 [draw_switch XM2 [size m2_w_um] [size m2_ng] [size m2_rows] [size m2_l_um] $switch_left \
+        [expr {[lindex [dict get $m3 ring] 3] - $tap_width}]]
+    set x_low [lindex [dict get $m3 buses] 1]
     set x_bus [dict get $m3 top_bus]
     set mid_bus [dict get $m2 top_bus]
+    set x_y [lindex [centre $x_low] 1]
+
+    # C3: one MIM with its top plate on VSS, TopVia2 and TopMetal2 down to a stack on the VSS bar,
+    # or two in series, the left one standing on the bar and their top plates joined on TopMetal2
+    set x_plates {}
+    set low_tm2 {}
+    set vss_plate {}
+    set c3_parts {}
+    set bar_tm1_top 2.15
+    if {$c3_count == 1} {
+        lassign [list [dict get $c3 side] [dict get $c3 plate] [dict get $c3 top_half] [dict get $c3 reach]] side plate half reach
+        set x [on_grid [expr {$caps_right - $plate / 2.0}]]
+        set y [clear_of [expr {max($vss_height + $m5_space + $plate / 2.0, $bar_tm1_top + $tm1_space + $half)}]]
+        place_device cap_cmim XC3 $x $y "" w $side l $side
+        via_stack [list [expr {$x - $reach}] 0.25 [expr {$x + $reach}] $bar_tm1_top] 5 7
+        paint_box via6 [square $x $y $half]
+        set low_tm2 [list [expr {$x - $reach}] 0.25 [expr {$x + $reach}] [expr {$y + $half}]]
+        paint_box m7 $low_tm2
+        lappend x_plates [square $x $y [expr {$plate / 2.0}]]
+        set low_tm1 [expr {$y + $half}]
+        set low_mim [expr {$y + $side / 2.0}]
+        set c3_parts [list single $x $y]
+    } elseif {$c3_count == 2} {
+        lassign [list [dict get $c3 side] [dict get $c3 plate] [dict get $c3 top_half] [dict get $c3 reach]] side plate half reach
+        set y [clear_of [expr {$vss_height + $m5_space + $plate / 2.0}]]
+        set left [on_grid [expr {$margin + $plate / 2.0}]]
+        set right [on_grid [expr {$caps_right - $plate / 2.0}]]
+        place_device cap_cmim XC3B $left $y "" w $side l $side
+        place_device cap_cmim XC3A $right $y "" w $side l $side
+        set vss_plate [list [expr {$left - $plate / 2.0}] [expr {$vss_height - 0.4}] \
+            [expr {$left + $plate / 2.0}] [expr {$y + $plate / 2.0}]]
+        paint_box m5 $vss_plate
+        paint_box via6 [square $left $y $half]
+        paint_box via6 [square $right $y $half]
+        set low_tm2 [list [expr {$left - $reach}] [expr {$y - $reach}] [expr {$right + $reach}] [expr {$y + $reach}]]
+        paint_box m7 $low_tm2
+        lappend x_plates [square $right $y [expr {$plate / 2.0}]]
+        set low_tm1 [expr {$y + $half}]
+        set low_mim [expr {$y + $side / 2.0}]
+        set c3_parts [list series $left $y]
+    }
+
+    # C2 above C3, its TopVia2 clear of C3's TopMetal2
+    lassign [list [dict get $c2 side] [dict get $c2 plate] [dict get $c2 top_half] [dict get $c2 reach]] side plate half reach
+    set c2_x [on_grid [expr {$caps_right - $plate / 2.0}]]
+    set c2_y [clear_of [expr {$vss_height + $m5_space + $plate / 2.0}]]
+    if {$c3_count > 0} {
+        set c2_y [clear_of [expr {max($c2_y, $low_mim + $mim_space + $side / 2.0, $low_tm1 + $tm1_space + $half,
+            [lindex $low_tm2 3] + $tm2_space + $via2_side - $half)}]]
+    }
+    if {$vss_plate ne {}} {
+        set c2_y [clear_of [expr {max($c2_y, [lindex $vss_plate 3] + $m5_space + $plate / 2.0)}]]
+    }
+    place_device cap_cmim XC2 $c2_x $c2_y "" w $side l $side
+    set c2_plate [square $c2_x $c2_y [expr {$plate / 2.0}]]
+    if {$c3_count == 1} {
+        set below [lindex $x_plates 0]
+        lappend x_plates [list [expr {min([lindex $below 0], [lindex $c2_plate 0])}] [lindex $below 3] \
+            [expr {max([lindex $below 2], [lindex $c2_plate 2])}] [lindex $c2_plate 1]]
+    }
+    lappend x_plates $c2_plate
+    set via_bottom [expr {$c2_y - $half}]
+    if {$low_tm2 ne {}} {
+        set via_bottom [expr {max($via_bottom, [clear_of [expr {[lindex $low_tm2 3] + $tm2_space}]])}]
+    }
+    if {$c2_y + $half - $via_bottom < $via2_side - 1e-6} {
+        error "C2's top plate leaves no room for a TopVia2 clear of C3"
+    }
+    paint_box via6 [list [expr {$c2_x - $half}] $via_bottom [expr {$c2_x + $half}] [expr {$c2_y + $half}]]
+    set mid_patch [list [expr {$c2_x - $reach}] $via_bottom [expr {$c2_x + $reach}] \
+        [expr {max($c2_y + $half, $via_bottom + $tower_side)}]]
+    paint_box m7 $mid_patch
+
+    # X on Metal5: a strip from the left edge, the bottom plates, a spine up the column's right
+    # edge to a tab on the X bus, and a tower on XM3's lowest X bus; the strip passes over the
+    # series C3's VSS plate
+    set port_y $x_y
+    if {$vss_plate ne {}} {
+        set port_y [expr {max($x_y, [clear_of [expr {[lindex $vss_plate 3] + $m5_space + $tower_side / 2.0}]])}]
+    }
+    # the plates' right edges sit on the 2.5 nm grid, so the spine takes the outermost
+    set x_right $caps_right
+    foreach area $x_plates {
+        set x_right [expr {max($x_right, [lindex $area 2])}]
+    }
+    set x_tower [list $tower_left [expr {$x_y - $tower_side / 2.0}] [expr {$tower_left + $tower_side}] \
+        [expr {$x_y + $tower_side / 2.0}]]
+    via_stack $x_tower 3 5
+    set x_strips {}
+    if {$port_y == $x_y} {
+        lappend x_strips [list 0 [lindex $x_tower 1] [lindex $x_tower 2] [lindex $x_tower 3]]
+    } else {
+        lappend x_strips [list 0 [expr {$port_y - $tower_side / 2.0}] $x_right [expr {$port_y + $tower_side / 2.0}]]
+        lappend x_strips [list [expr {$x_right - 1.0}] [lindex $x_tower 1] [lindex $x_tower 2] [lindex $x_tower 3]]
+    }
+    set x_tab [list [expr {$caps_right - 0.5}] [lindex $x_bus 1] [expr {$caps_right + 0.5}] [lindex $x_bus 3]]
+    paint_rect m2 [lindex $x_tab 0] [lindex $x_bus 1] [lindex $x_bus 2] [lindex $x_bus 3]
+    via_stack $x_tab 2 5
+    set spine_bottom [lindex $x_tab 1]
+    set spine_top [lindex $x_tab 3]
+    foreach area [concat $x_strips $x_plates] {
+        paint_box m5 $area
+        set spine_bottom [expr {min($spine_bottom, [lindex $area 1])}]
+        set spine_top [expr {max($spine_top, [lindex $area 3])}]
+    }
+    if {$spine_bottom < $vss_height + $m5_space - 1e-6} {
+        error "the X spine reaches within $m5_space um of the VSS bar"
+    }
+    paint_rect m5 [expr {$x_right - 1.0}] $spine_bottom $x_right $spine_top
+    set x_port [list 0 [expr {$port_y - $tower_side / 2.0}] $margin [expr {$port_y + $tower_side / 2.0}]]
+
+    # MID: C2's top plate over TopMetal2 to a tower on the MID bus, beside C3's TopMetal2 where the
+    # bus is too low to pass over it
+    set mid_y0 [expr {[lindex $mid_bus 3] - $tower_side}]
+    set mid_x $tower_left
+    set over [expr {$low_tm2 eq {} || $mid_y0 >= [lindex $low_tm2 3] + $tm2_space}]
+    if {!$over} {
+        set mid_x [expr {max($tower_left, [clear_of [expr {[lindex $low_tm2 2] + $tm2_space}]])}]
+    }
+    set mid_tower [list $mid_x $mid_y0 [expr {$mid_x + $tower_side}] [lindex $mid_bus 3]]
+    if {$mid_y0 - [lindex $x_tower 3] < 0.21 && $mid_x < [lindex $x_tower 2]} {
+        error "the MID tower comes within 0.21 um of the X tower"
+    }
+    via_stack $mid_tower 3 7
+    set lane [expr {[lindex $mid_patch 2] - $tower_side}]
+    if {$over} {
+        set legs [list [list $lane [expr {min($via_bottom, $mid_y0)}] [lindex $mid_patch 2] \
+            [expr {max($via_bottom + $tower_side, [lindex $mid_tower 3])}]] \
+            [list $lane $mid_y0 [lindex $mid_tower 2] [lindex $mid_tower 3]]]
+    } else {
+        set legs [list [list $lane $via_bottom [lindex $mid_tower 2] [expr {$via_bottom + $tower_side}]] \
+            [list $mid_x [expr {min($via_bottom, $mid_y0)}] [lindex $mid_tower 2] \
+            [expr {max($via_bottom + $tower_side, [lindex $mid_tower 3])}]]]
+    }
+    set column_top [lindex $mid_patch 3]
+    foreach area $legs {
+        paint_box m7 $area
+        set column_top [expr {max($column_top, [lindex $area 3])}]
+    }
+    set mid_y [expr {min(max($c2_y, $via_bottom + 1.0), [lindex $mid_patch 3] - 1.0)}]
+    set mid_port [list 0 [expr {$mid_y - 1.0}] [lindex $mid_patch 0] [expr {$mid_y + 1.0}]]
+
+    # M1 above the MID bus, and high enough that IN's TopMetal2 passes over the column's
+    set m1_finger [finger_width [size m1_w_um] [size m1_ng]]
+    set m1_rise [expr {$tap_width / 2.0 + 2 * [size m1_rows] * [row_half $m1_finger] - $bus_height / 2.0}]
+    set m1_y0 [expr {max([lindex [dict get $m2 ring] 3] + $bus_height + $bus_gap - $tap_width,
+        [clear_of [expr {$column_top + $tm2_space - $m1_rise}]])}]
+    set m1 [draw_switch XM1 [size m1_w_um] [size m1_ng] [size m1_rows] [size m1_l_um] $switch_left $m1_y0]
     set out_bus [dict get $m1 bottom_bus]
     set in_bus [dict get $m1 top_bus]
-
-    # MIM capacitors, C3 on the VSS bar and C2 over the X bus
-    set c3_plate [apply $plate_of [dict get $sides c3]]
-    set c2_plate [apply $plate_of [dict get $sides c2]]
-    set c3_centre [list [expr {$caps_right - $c3_plate / 2.0}] [expr {$vss_height - 0.4 + $c3_plate / 2.0}]]
-    set c3_top_edge [expr {[lindex $c3_centre 1] + $c3_plate / 2.0}]
-    set c2_y [expr {max($c3_top_edge + 0.3 + $c2_plate / 2.0, [lindex $x_bus 3] - $c2_plate / 2.0)}]
-    set c2_centre [list [expr {$caps_right - $c2_plate / 2.0}] $c2_y]
-    foreach cap {c2 c3} centre [list $c2_centre $c3_centre] {
-        set side [dict get $sides $cap]
-        place_device cap_cmim X[string toupper $cap] {*}$centre "" w $side l $side
-    }
-    set top_plate {{centre side} {
-        lassign $centre x y
-        set half [expr {$side / 2.0 - 0.2}]
-        list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }}
-    set c2_top [apply $top_plate $c2_centre [dict get $sides c2]]
-    set c3_top [apply $top_plate $c3_centre [dict get $sides c3]]
-    set c2_bottom [grown $c2_top 0.8]
-    if {[lindex $c2_top 1] - [lindex $c3_top 3] < $tm1_space} {
-        error "C2 and C3 top plates are closer than $tm1_space um"
-    }
 
     # right side, gate lines beyond the widest ring
     set resistor_span [expr {[size rb_l_um] + 0.56}]
@@ -458,55 +630,19 @@ proc main {} {
         set ring_right [expr {max($ring_right, [lindex [dict get $device gate] 0])}]
     }
     set line_x [expr {max($ring_right + 0.5, $margin + 2.2 + $resistor_span + 0.6)}]
-    set far_end [expr {$line_x - 0.6}]
     set cell_width [expr {$line_x + 2 * 0.6 + 0.15 + $margin}]
 
-    # VSS bar, and the rail up the rings' left sides
+    # VSS bar
     set vss_bar [list 0 0 $cell_width $vss_height]
     via_stack $vss_bar 1 5
-    paint_rect m1 [expr {$switch_left - 0.2}] [expr {$vss_height - 0.1}] \
-        [expr {$switch_left + $tap_width}] [lindex [dict get $m1 ring] 3]
-
-    # X: C3's top plate over TopMetal2 to a tower on XM3's lowest X bus, C2's bottom plate down a
-    # tab onto the X bus under XM2
-    set x_low [lindex [dict get $m3 buses] 1]
-    set x_tower [list $tower_left [expr {[lindex [centre $x_low] 1] - $tower_side / 2.0}] \
-        [expr {$tower_left + $tower_side}] [expr {[lindex [centre $x_low] 1] + $tower_side / 2.0}]]
-    if {[lindex $x_tower 3] > [lindex $c3_top 3] || [lindex $x_tower 1] < [lindex $c3_top 1]} {
-        error "the X tower is beyond C3's top plate"
-    }
-    via_stack $x_tower 3 7
-    paint_box via6 $c3_top
-    paint_box m7 $c3_top
-    paint_rect m7 [expr {[lindex $c3_top 2] - $tower_side}] [lindex $x_tower 1] [lindex $x_tower 2] [lindex $x_tower 3]
-    set x_port [list 0 [expr {[lindex $c3_centre 1] - 1.0}] [lindex $c3_top 0] [expr {[lindex $c3_centre 1] + 1.0}]]
-    set x_tab [list [expr {$caps_right - 0.5}] [lindex $x_bus 1] [expr {$caps_right + 0.5}] [lindex $x_bus 3]]
-    if {[lindex $x_tab 1] < [lindex $c2_bottom 1] || [lindex $x_tab 3] > [lindex $c2_bottom 3]} {
-        error "the X bus misses C2's bottom plate"
-    }
-    paint_rect m2 [lindex $x_tab 0] [lindex $x_bus 1] [lindex $x_bus 2] [lindex $x_bus 3]
-    via_stack $x_tab 2 5
-
-    # MID: C2's top plate over TopMetal2 to a tower on the MID bus
-    set mid_tower [list $tower_left [expr {[lindex $mid_bus 3] - $tower_side}] \
-        [expr {$tower_left + $tower_side}] [lindex $mid_bus 3]]
-    via_stack $mid_tower 3 7
-    set x_top [expr {max([lindex $c3_top 3], [lindex $x_tower 3])}]
-    set mid_via [list [lindex $c2_top 0] [expr {max([lindex $c2_top 1], $x_top + $tm2_space)}] {*}[lrange $c2_top 2 3]]
-    paint_box via6 $mid_via
-    paint_box m7 $mid_via
-    paint_rect m7 [expr {[lindex $c2_top 2] - $tower_side}] [lindex $mid_via 1] \
-        [lindex $c2_top 2] [expr {max([lindex $mid_tower 3], [lindex $mid_via 1] + $tower_side)}]
-    paint_rect m7 [expr {[lindex $c2_top 2] - $tower_side}] [lindex $mid_tower 1] [lindex $mid_tower 2] [lindex $mid_tower 3]
-    set mid_y [expr {max([lindex $c2_centre 1], [lindex $mid_via 1] + 1.0)}]
-    set mid_port [list 0 [expr {$mid_y - 1.0}] [lindex $c2_top 0] [expr {$mid_y + 1.0}]]
 
     # IN and OUT: towers on the two ends of XM1, straps to the edges
     set in_tower [list $tower_left [lindex $in_bus 1] [expr {$tower_left + $tower_side}] \
         [expr {[lindex $in_bus 1] + $tower_side}]]
     via_stack $in_tower 3 7
     set in_port [list 0 [lindex $in_tower 1] [lindex $in_tower 0] [lindex $in_tower 3]]
-    set out_right [expr {max([lindex $out_bus 2], [lindex $in_tower 2] + $tm2_space + $tower_side)}]
+    set out_right [expr {max([lindex $out_bus 2],
+        max([lindex $in_tower 2], [lindex $mid_tower 2]) + $tm2_space + $tower_side)}]
     set out_tower [list [expr {$out_right - $tower_side}] [lindex $out_bus 1] \
         $out_right [expr {[lindex $out_bus 1] + $tower_side}]]
     paint_rect m2 [lindex $out_bus 0] [lindex $out_bus 1] $out_right [lindex $out_bus 3]
@@ -514,10 +650,19 @@ proc main {} {
     via_stack $out_tower 3 7
     set out_port [list $out_right [lindex $out_tower 1] $cell_width [lindex $out_tower 3]]
 
-    # bias resistors above XM1, G ends to the right
+    # control inverter above C2
+    set inverter_y [expr {[lindex $c2_plate 3] + 1.8}]
+    set pmos [inverter_device sg13_lv_pmos XMP [size mp_w_um] [size mp_l_um] $pmos_x $inverter_y left]
+    set nmos [inverter_device sg13_lv_nmos XMN [size mn_w_um] [size mn_l_um] $nmos_x $inverter_y right]
+    paint_rect nwell {*}[grown [dict get $pmos ring] 0.3]
+    lassign [dict get $pmos gate_top] pgx pgy
+    lassign [dict get $nmos gate_top] ngx ngy
+    set d_y [expr {max($pgy, $ngy)}]
+
+    # bias resistors above XM1 and the inverter, D ends over the inverter and G ends to the right
     # Keep them 1.2 um apart so that their pSD and EXTBlock stay 0.31 um clear of each other.
-    set band_bottom [expr {[lindex $in_tower 3] + 0.3}]
-    set resistor_x [expr {$far_end - $resistor_span / 2.0}]
+    set band_bottom [expr {max([lindex $in_tower 3] + 0.3, $d_y + 1.0)}]
+    set resistor_x [expr {$margin + 2.2 + $resistor_span / 2.0}]
     set ends {}
     foreach index {1 2 3} {
         set y [expr {$band_bottom + ($index - 1) * 1.2}]
@@ -536,15 +681,11 @@ proc main {} {
         paint_rect m1 $far [expr {$ry - 0.15}] [expr {$x + 0.15}] [expr {$ry + 0.15}]
     }
 
-    # control inverter above C2
-    set inverter_y [expr {[lindex $c2_bottom 3] + 1.8}]
-    set pmos_x [expr {$margin + 1.6}]
-    set nmos_x [expr {$pmos_x + 2.9}]
-    set pmos [inverter_device sg13_lv_pmos XMP [size mp_w_um] [size mp_l_um] $pmos_x $inverter_y left]
-    set nmos [inverter_device sg13_lv_nmos XMN [size mn_w_um] [size mn_l_um] $nmos_x $inverter_y right]
-    paint_rect nwell {*}[grown [dict get $pmos ring] 0.3]
+    # the rail up the rings' left sides, to the inverter's tie
+    paint_rect m1 [expr {$switch_left - 0.2}] [expr {$vss_height - 0.1}] [expr {$switch_left + $tap_width}] \
+        [expr {max([lindex [dict get $m1 ring] 3], $inverter_y + 0.1)}]
 
-    # VSS to the rail, VDD to the left edge
+    # inverter VSS to the rail, VDD to the left edge
     lassign [dict get $nmos ring] n_left n_bottom n_right n_top
     paint_rect m1 [expr {$n_right - $tap_width}] [expr {$inverter_y - 0.10}] \
         [expr {$switch_left + $tap_width}] [expr {$inverter_y + 0.10}]
@@ -552,9 +693,6 @@ proc main {} {
     set vdd_port [list 0 [expr {$p_bottom + 0.2}] [expr {$p_left + 0.3}] [expr {$p_bottom + 0.6}]]
 
     # D to XR1, XR2 and the left edge
-    lassign [dict get $pmos gate_top] pgx pgy
-    lassign [dict get $nmos gate_top] ngx ngy
-    set d_y [expr {max($pgy, $ngy)}]
     paint_rect m1 $pgx [expr {$d_y - 0.15}] $ngx [expr {$d_y + 0.15}]
     paint_rect m1 [expr {$pgx - 0.13}] [expr {min($pgy, $ngy) - 0.2}] [expr {$pgx + 0.13}] $d_y
     paint_rect m1 [expr {$ngx - 0.13}] [expr {min($pgy, $ngy) - 0.2}] [expr {$ngx + 0.13}] $d_y
@@ -578,7 +716,7 @@ proc main {} {
     set vss_x [lindex [dict get $m3 centre] 0]
     set vss_port [list [expr {$vss_x - 1.0}] 0 [expr {$vss_x + 1.0}] $vss_height]
     set index 0
-    foreach {name layer area} [list IN m7 $in_port OUT m7 $out_port MID m7 $mid_port X m7 $x_port \
+    foreach {name layer area} [list IN m7 $in_port OUT m7 $out_port MID m7 $mid_port X m5 $x_port \
         D m1 $d_port VDD m1 $vdd_port VSS m5 $vss_port] {
         paint_box $layer $area
         box values {*}[lmap value $area {um $value}]
@@ -595,25 +733,31 @@ proc main {} {
     dict set routes OUT [bus_route $out_port $out_tower $m1 odd $out_bus]
     dict set routes MID [bus_route $mid_port $mid_tower $m2 even $mid_bus]
 
-    # X reaches XM3's lowest bus from its tower, and every higher bus up the strap
+    # X reaches XM3's lowest bus at its tower, every higher X bus up the strap, and XM2's stripes
+    # on the top one
     set start [centre $x_port]
     set tower [centre $x_tower]
-    set far [far_stripe [dict get $m3 even] [lindex $tower 0]]
     set candidates {}
     set buses [dict get $m3 buses]
+    set targets {}
     for {set rung 1} {$rung < [llength $buses]} {incr rung 2} {
-        set bus [lindex $buses $rung]
+        lappend targets [list $m3 even [lindex $buses $rung]]
+    }
+    lappend targets [list $m2 odd $x_bus]
+    foreach target $targets {
+        lassign $target device side bus
         set y [lindex [centre $bus] 1]
-        set legs [list [leg $start $tower $tower_side TopMetal2]]
+        set far [far_stripe [dict get $device $side] [lindex $tower 0]]
+        set legs [list [leg $start $tower $tower_side Metal5]]
         if {$y != [lindex $tower 1]} {
             lappend legs [leg $tower [list [lindex $tower 0] $y] $tower_side Metal4]
         }
-        lappend legs [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $m3 $far $bus]
+        lappend legs [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $device $far $bus]
         lappend candidates $legs
     }
     dict set routes X [longest {*}$candidates]
 
-    # VSS runs along the bar to XM3's bottom bus, and up the odd strap to the inner odd buses
+    # VSS runs along the bar to XM3's bottom bus, up the odd strap to the inner odd buses, and to C3
     set start [centre $vss_port]
     set candidates {}
     set bottom_far [far_stripe [dict get $m3 odd] [lindex $start 0]]
@@ -629,9 +773,19 @@ proc main {} {
                 [leg [list $strap_x $y] [list $far $y] $bus_height Metal3] [stripe_leg $m3 $far [lindex $buses $rung]]]
         }
     }
-    set c3_centre_point [centre $c3_top]
-    lappend candidates [list [leg $start [list [lindex $c3_centre_point 0] [lindex $start 1]] $vss_height Metal5]]
-    dict set routes VSS [longest {*}$candidates]
+    if {$c3_parts ne {}} {
+        lassign $c3_parts form x y
+        set below [list $x [lindex $start 1]]
+        if {$form eq "single"} {
+            lappend candidates [list [leg $start $below $vss_height Metal5] \
+                [leg $below [list $x $y] [expr {2.0 * [dict get $c3 reach]}] TopMetal2]]
+        } else {
+            lappend candidates [list [leg $start $below $vss_height Metal5] \
+                [leg $below [list $x $y] [dict get $c3 plate] Metal5]]
+        }
+    }
+    # The VSS label sits on the bar right under XM3, the first device, so VSS has no port segment.
+    dict set routes VSS [linsert [longest {*}$candidates] 0 [list 0.0 $vss_height Metal5]]
 
     # The first leg runs from the port to the first device's bus or plate and
     # carries the coil's current, so it is the port's. The later legs are the

@@ -1,6 +1,10 @@
 # sizing of the bridged-T 0/90 deg bit
 
-namespace eval ::gieps::bit90 {}
+namespace eval ::gieps::bit90 {
+    # corner, suffix of its kit figures, and the MIM scale of its cornerCAP.lib section
+    # (cap_wcs at ss_hot and cap_bcs at ff_cold scale area and edge alike)
+    variable corners {tt "" 1.0 ss_hot _ss_hot 1.1 ff_cold _ff_cold 0.9}
+}
 
 proc ::gieps::bit90::size {design kit limits} {
     namespace upvar ::gieps pi pi
@@ -13,6 +17,7 @@ proc ::gieps::bit90::size {design kit limits} {
     set z0 [$in $design z0_ohm above 0]
     set k [$in $design k min 0 max 0.5]
     set q [$in $design q above 0]
+    set lp [$in $design lp_ph min 0]
     set w1 [$in $design w1_um above 0]
     set w2 [$in $design w2_um above 0]
     set w3 [$in $design w3_um above 0]
@@ -22,10 +27,14 @@ proc ::gieps::bit90::size {design kit limits} {
     set mp_w [$in $design mp_w_um min 0.15]
     set rb [expr {[$in $design rb_kohm above 0] * 1e3}]
     set rb_w [$in $design rb_w_um min 0.5]
-    set wiring [$in $design port_wiring_ff min 0]
-    set mid [$in $design mid_ff min 0]
-    set x [$in $design x_ff min 0]
     set pass [::gieps::inputs::whole $design node_pass min 0 max 3]
+    set annotated [dict create]
+    foreach name {in_ff out_ff mid_ff x_ff in_out_ff mid_x_ff in_mid_ff out_mid_ff in_x_ff out_x_ff
+            lw_in_ph lw_out_ph lw_mid_ph lw_x_ph lw_vss_ph r_in_ohm r_out_ohm r_mid_ohm r_x_ohm r_vss_ohm} {
+        dict set annotated $name [$in $design $name min 0]
+    }
+    set mid [dict get $annotated mid_ff]
+    set x [dict get $annotated x_ff]
 
     # device figures
     set coff [$in $kit coff_ff_per_um above 0]
@@ -43,14 +52,14 @@ proc ::gieps::bit90::size {design kit limits} {
     set phi [expr {$phase * $pi / 180.0}]
     set c1 [expr {$coff * $w1 * 1e-15}]
     set form [::gieps::bridged_t::closed_form $w0 $z0 $c1 $k $phi]
-    foreach name {l1 c2 c3 l2} {
-        set $name [dict get $form $name]
-    }
 
     # switches
     lassign [::gieps::mapping::fingers M1 $w1 $finger] m1_ng m1_wf m1_w
     lassign [::gieps::mapping::fingers M2 $w2 $finger] m2_ng m2_wf m2_w
     lassign [::gieps::mapping::fingers M3 $w3 $finger] m3_ng m3_wf m3_w
+    foreach name {m1 m2 m3} {
+        set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length]
+    }
 
     # gate leakage of the switches that are on in either state
     set bound [dict get [::gieps::inputs::limit $limits leakage] max]
@@ -61,26 +70,115 @@ proc ::gieps::bit90::size {design kit limits} {
         }
     }
 
-    # capacitors
-    set c2_mim [expr {$c2 * 1e15 - ($coff + $cj) * $m2_w - $mid}]
-    set c3_mim [expr {$c3 * 1e15 - 2.0 * $cj * $m2_w - ($coff + $cj) * $m3_w - $mid - $x}]
+    # joint refinement from the closed form, the MIMs less what the model already holds
+    # With c3_form switch there is no C3 MIM, and M3's width is solved in place of C3.
+    set form3 [::gieps::inputs::word $design c3_form]
+    if {$form3 ni {mim switch}} {
+        error "c3_form = $form3 is neither mim nor switch"
+    }
+    set widths [dict create m1_w_um $m1_w m2_w_um $m2_w m3_w_um $m3_w]
+    set model [model $design $kit "" $widths $annotated]
+    dict set model l1 [dict get $form l1]
+    dict set model l2 [dict get $form l2]
+    dict set model c2 [expr {max(0.1 * [dict get $form c2], [dict get $form c2] - [dict get $model coff2] \
+        - [dict get $model cj2] - [dict get $model c_mid])}]
+    set held [expr {2.0 * [dict get $model cj2] + [dict get $model c_mid] + [dict get $model c_x]}]
+    if {$form3 eq "mim"} {
+        dict set model c3 [expr {max(0.1 * [dict get $form c3], [dict get $form c3] - $held \
+            - [dict get $model coff3] - [dict get $model cj3])}]
+        set refined [::gieps::refine::solve $model $phi]
+    } else {
+        set per_um [expr {([dict get $model coff3] + [dict get $model cj3]) / $m3_w}]
+        dict set model c3 0.0
+        dict set model w3 [expr {max(0.1 * $m3_w, ([dict get $form c3] - $held) / $per_um)}]
+        dict set model coff_per_um [expr {[dict get $model coff3] / $m3_w}]
+        dict set model cj_per_um [expr {[dict get $model cj3] / $m3_w}]
+        dict set model ron_um [expr {[dict get $model ron3] * $m3_w}]
+        set refined [::gieps::refine::solve $model $phi 20 1e-9 {l1 c2 w3 l2}]
+        set w3 [dict get $refined w3]
+        lassign [::gieps::mapping::fingers M3 $w3 $finger] m3_ng m3_wf m3_w
+        dict set widths m3_w_um $m3_w
+        foreach name {m1 m2 m3} {
+            set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length]
+        }
+    }
+    foreach name {l1 c2 c3 l2} {
+        set $name [dict get $refined $name]
+    }
+
+    # capacitors, C3 as two MIMs in series where one would fall under the generator's 2 um
+    set c2_mim [expr {$c2 * 1e15}]
     set c2_side [::gieps::mapping::mim_side C2 $c2_mim $kit]
-    set c3_side [::gieps::mapping::mim_side C3 $c3_mim $kit]
+    set c3_mim [expr {$c3 * 1e15}]
+    if {$form3 eq "switch"} {
+        lassign {0 0} c3_mims c3_side
+    } else {
+        lassign [::gieps::mapping::mim_count C3 $c3_mim $kit 0] c3_mims c3_side
+    }
+    set drawn [dict create c2 [expr {[::gieps::mapping::mim_value $c2_side $kit] * 1e-15}] c3 0.0]
+    if {$c3_mims > 0} {
+        dict set drawn c3 [expr {[::gieps::mapping::mim_value $c3_side $kit] * 1e-15 / $c3_mims}]
+    }
+
+    # lossy figures of each corner, with the drawn MIMs and widths
+    set predicted [dict create]
+    foreach {corner suffix scale} $::gieps::bit90::corners {
+        set lossy [model $design $kit $corner $widths $annotated]
+        foreach name {l1 l2} {
+            dict set lossy $name [dict get $refined $name]
+        }
+        foreach name {c2 c3} {
+            dict set lossy $name [expr {[dict get $drawn $name] * $scale}]
+        }
+        dict for {name value} [::gieps::refine::figures $lossy] {
+            dict set predicted model_${corner}_$name [format %.3f $value]
+        }
+    }
 
     # gate feeds
     set rb_l [::gieps::mapping::rppd_length $rb $rb_w $kit]
 
     return [dict create \
         block bit90 \
-        f0_ghz [expr {$f0 / 1e9}] phase_deg $phase z0_ohm $z0 k $k q $q \
-        c1_ff [expr {$c1 * 1e15}] l1_ph [expr {$l1 * 1e12}] c2_ff [expr {$c2 * 1e15}] \
-        c3_ff [expr {$c3 * 1e15}] l2_ph [expr {$l2 * 1e12}] \
+        f0_ghz [expr {$f0 / 1e9}] phase_deg $phase z0_ohm $z0 k $k q $q lp_ph $lp \
+        c1_ff [expr {$c1 * 1e15}] l1_ph [expr {$l1 * 1e12}] l2_ph [expr {$l2 * 1e12}] \
+        closed_l1_ph [expr {[dict get $form l1] * 1e12}] closed_c2_ff [expr {[dict get $form c2] * 1e15}] \
+        closed_c3_ff [expr {[dict get $form c3] * 1e15}] closed_l2_ph [expr {[dict get $form l2] * 1e12}] \
+        refine_steps [dict get $refined steps] \
         m1_ng $m1_ng m1_wf_um $m1_wf m1_w_um $m1_w m1_l_um $length \
         m2_ng $m2_ng m2_wf_um $m2_wf m2_w_um $m2_w m2_l_um $length \
         m3_ng $m3_ng m3_wf_um $m3_wf m3_w_um $m3_w m3_l_um $length \
+        m1_rows $m1_rows m2_rows $m2_rows m3_rows $m3_rows \
         mn_w_um $mn_w mn_l_um $length mp_w_um $mp_w mp_l_um $length \
         c2_mim_ff $c2_mim c2_mim_w_um $c2_side c2_mim_l_um $c2_side \
-        c3_mim_ff $c3_mim c3_mim_w_um $c3_side c3_mim_l_um $c3_side \
+        c3_mim_ff $c3_mim c3_mims $c3_mims c3_mim_w_um $c3_side c3_mim_l_um $c3_side \
         rb_w_um $rb_w rb_l_um $rb_l \
-        port_wiring_ff $wiring mid_ff $mid x_ff $x node_pass $pass]
+        node_pass $pass {*}$annotated {*}$predicted]
+}
+
+# the refinement's model at one corner, from the design, the kit figures and the drawn widths
+# An empty corner is the typical one, whose figures carry no suffix.
+proc ::gieps::bit90::model {design kit corner widths annotated} {
+    set suffix [expr {$corner in {"" tt} ? "" : "_$corner"}]
+    set in ::gieps::inputs::number
+    set model [dict create \
+        f0 [expr {[$in $design f0_ghz above 0] * 1e9}] z0 [$in $design z0_ohm above 0] \
+        k [$in $design k min 0 max 0.5] q [$in $design q above 0] lp [expr {[$in $design lp_ph min 0] * 1e-12}]]
+    foreach switch {1 2 3} {
+        set width [dict get $widths m${switch}_w_um]
+        dict set model coff$switch [expr {[$in $kit coff_ff_per_um$suffix above 0] * $width * 1e-15}]
+        dict set model cj$switch [expr {[$in $kit cj_ff_per_um$suffix above 0] * $width * 1e-15}]
+        dict set model ron$switch [expr {[$in $kit ron_ohm_um$suffix above 0] / $width}]
+    }
+    foreach net {in out mid x} {
+        dict set model c_$net [expr {[dict get $annotated ${net}_ff] * 1e-15}]
+    }
+    foreach pair {in_out mid_x in_mid out_mid in_x out_x} {
+        dict set model c_$pair [expr {[dict get $annotated ${pair}_ff] * 1e-15}]
+    }
+    foreach net {in out mid x vss} {
+        dict set model lw_$net [expr {[dict get $annotated lw_${net}_ph] * 1e-12}]
+        dict set model r_$net [dict get $annotated r_${net}_ohm]
+    }
+    return $model
 }

@@ -4,8 +4,8 @@ namespace eval ::gieps::mapping {}
 
 # finger count and width for a total width, each finger on the 10 nm grid
 proc ::gieps::mapping::fingers {name total finger} {
-    set count [expr {max(1, int(ceil($total / $finger - 1e-9)))}]
-    set width [expr {round($total / $count * 100.0) / 100.0}]
+    set count [expr {max(1, int(ceil(double($total) / $finger - 1e-9)))}]
+    set width [expr {round(double($total) / $count * 100.0) / 100.0}]
     if {$width < 0.3} {
         error "$name finger = $width um is under 0.3 um"
     }
@@ -48,4 +48,54 @@ proc ::gieps::mapping::rppd_length {ohms width kit} {
         error [format "gate resistor of %.0f ohm needs l = %.3f um, under 0.5 um" $ohms $length]
     }
     return [expr {round($length * 200.0) / 200.0}]
+}
+
+# Fold a switch into the odd number of rows whose row width comes nearest the widest row, by
+# ratio and fewer rows first. Odd only, so that the top bus always takes the even stripes and the
+# bottom bus the odd ones.
+proc ::gieps::mapping::fold {count pitch widest} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "a switch of $count fingers cannot be folded"
+    }
+    set best 0
+    for {set rows 1} {$rows <= $count} {incr rows 2} {
+        if {$count % $rows != 0} continue
+        set miss [expr {abs(log($count / $rows * $pitch / $widest))}]
+        if {$best == 0 || $miss < $best_miss - 1e-9} {
+            set best $rows
+            set best_miss $miss
+        }
+    }
+    return $best
+}
+
+# Row count of a switch. The widest row is M3 in three rows, as the layout was first drawn, but
+# never under 12 um, about the room beside the gate resistors, so that a small M3 does not stack
+# the other switches into rows of one or two fingers.
+proc ::gieps::mapping::rows {count m3_count length} {
+    set pitch [expr {$length + 0.38}]
+    set widest [expr {max($m3_count * $pitch / 3.0 + 0.5, 12.0)}]
+    return [fold $count $pitch $widest]
+}
+
+# MIMs for a capacitance: none under the bound, one down to the generator's 2 um side, else two
+# equal MIMs in series, each of twice the capacitance. Returns the count and the side of each.
+proc ::gieps::mapping::mim_count {name capacitance kit bound} {
+    if {![string is double -strict $bound] || $bound < 0} {
+        error "$name MIM bound $bound is not a capacitance of zero or more"
+    }
+    if {$capacitance < $bound} {
+        return {0 0}
+    }
+    set one [expr {round([mim_exact_side $name $capacitance $kit] * 200.0) / 200.0}]
+    if {$one >= 2.0} {
+        return [list 1 [mim_side $name $capacitance $kit]]
+    }
+    set each [expr {2.0 * $capacitance}]
+    set two [expr {round([mim_exact_side $name $each $kit] * 200.0) / 200.0}]
+    if {$two < 2.0} {
+        error [format "%s MIM = %.3f fF needs two MIMs of %.3f um in series, under the generator's 2 um, and is over the %g fF under which it is left out" \
+            $name $capacitance $two $bound]
+    }
+    return [list 2 $two]
 }

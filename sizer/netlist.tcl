@@ -29,10 +29,121 @@ proc ::gieps::netlist::write_sizes {path sizes sources} {
     write_text $path $text
 }
 
+proc ::gieps::netlist::whole {sizes key least} {
+    if {![dict exists $sizes $key]} {
+        error "$key is not in the sizes"
+    }
+    set value [dict get $sizes $key]
+    if {![string is integer -strict $value] || $value < $least} {
+        error "$key = $value is not a whole number of at least $least"
+    }
+    return $value
+}
+
+proc ::gieps::netlist::length {sizes key} {
+    if {![dict exists $sizes $key]} {
+        error "$key is not in the sizes"
+    }
+    set value [dict get $sizes $key]
+    if {![string is double -strict $value] || !($value > 0)} {
+        error "$key = $value is not a positive length"
+    }
+    return $value
+}
+
+# Diffusion of a finger on one side, in um2 and um. An outer stripe (0.34 um) belongs to its one
+# finger, and an inner one (0.38 um) is shared by the fingers on both sides, as Magic extracts them.
+proc ::gieps::netlist::stripe_share {width outer} {
+    if {$outer} {
+        return [list [expr {$width * 0.34}] [expr {2.0 * ($width + 0.34)}]]
+    }
+    return [list [expr {$width * 0.38 / 2.0}] [expr {$width + 0.38}]]
+}
+
+# A switch as one sg13_lv_nmos per finger. In each row the even stripes, from the left end, are the
+# drain net and the odd ones the source net, so a finger's drain is the even stripe beside it.
+proc ::gieps::netlist::fingers {prefix name drain gate source bulk sizes} {
+    set count [whole $sizes ${prefix}_ng 1]
+    set rows [whole $sizes ${prefix}_rows 1]
+    set width [length $sizes ${prefix}_wf_um]
+    set gate_length [length $sizes ${prefix}_l_um]
+    if {$rows % 2 == 0 || $count % $rows != 0} {
+        error "$name: $count fingers do not fold into $rows rows, an odd number that divides them"
+    }
+    set per_row [expr {$count / $rows}]
+    set lines {}
+    set index 0
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set finger 0} {$finger < $per_row} {incr finger} {
+            set left [stripe_share $width [expr {$finger == 0}]]
+            set right [stripe_share $width [expr {$finger == $per_row - 1}]]
+            if {$finger % 2 == 0} {
+                lassign $left drain_area drain_perimeter
+                lassign $right source_area source_perimeter
+            } else {
+                lassign $right drain_area drain_perimeter
+                lassign $left source_area source_perimeter
+            }
+            lappend lines [format "%s_%d %s %s %s %s sg13_lv_nmos w=%su l=%su ng=1 ad=%sp as=%sp pd=%su ps=%su pre_layout=0" \
+                $name $index $drain $gate $source $bulk [format_value $width] [format_value $gate_length] \
+                [format_value $drain_area] [format_value $source_area] \
+                [format_value $drain_perimeter] [format_value $source_perimeter]]
+            incr index
+        }
+    }
+    return [join $lines \n]
+}
+
+# C3 and the like: no MIM, one MIM with its top plate on the first net, or two equal MIMs in
+# series that stand on the two nets with their top plates joined
+proc ::gieps::netlist::mims {prefix name top bottom sizes} {
+    set count [whole $sizes ${prefix}_mims 0]
+    if {$count == 0} {
+        return "* $name left out, no MIM"
+    }
+    set width [format_value [length $sizes ${prefix}_mim_w_um]]
+    set height [format_value [length $sizes ${prefix}_mim_l_um]]
+    switch -- $count {
+        1 {
+            return "$name $top $bottom cap_cmim w=${width}u l=${height}u"
+        }
+        2 {
+            set joined ${name}_TOPS
+            return [join [list "${name}A $joined $bottom cap_cmim w=${width}u l=${height}u" \
+                "${name}B $joined $top cap_cmim w=${width}u l=${height}u"] \n]
+        }
+    }
+    error "${prefix}_mims = $count is not 0, 1 or 2"
+}
+
+# lines that a template gives as @fingers ...@ or @mims ...@, each alone on its line
+proc ::gieps::netlist::expand {template text sizes} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^@(fingers|mims) ([^@]+)@\s*$} $line -> kind arguments]} {
+            set words [regexp -all -inline {\S+} $arguments]
+            set wanted [dict get {fingers 6 mims 4} $kind]
+            if {[llength $words] != $wanted} {
+                error "$template:$number: @$kind takes $wanted words: $line"
+            }
+            if {[catch {::gieps::netlist::$kind {*}$words $sizes} expanded]} {
+                error "$template:$number: $expanded"
+            }
+            lappend lines $expanded
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
 proc ::gieps::netlist::fill {template sizes} {
     set channel [open $template r]
     set text [read $channel]
     close $channel
+    set text [expand $template $text $sizes]
 
     set used {}
     foreach name [regexp -all -inline {@[a-z0-9_]+@} $text] {
@@ -58,6 +169,9 @@ proc ::gieps::netlist::models {sizes wiring} {
     append text [format ".param %s_k = %s\n" $block [format_value [dict get $sizes k]]]
     append text [format ".param %s_q = %s\n" $block [format_value [dict get $sizes q]]]
     append text [format ".param %s_f0 = %sg\n" $block [format_value [dict get $sizes f0_ghz]]]
+    if {[dict exists $sizes lp_ph]} {
+        append text [format ".param %s_lp = %sp\n" $block [format_value [dict get $sizes lp_ph]]]
+    }
     dict for {net henries} $wiring {
         append text [format ".param %s_lw_%s = %sp\n" $block [string tolower $net] \
             [format_value [expr {[dict get $henries port] * 1e12}]]]

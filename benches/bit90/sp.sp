@@ -12,12 +12,14 @@ Lwmid mid mid_w {bit90_lw_mid}
 Lwx x x_w {bit90_lw_x}
 Lwvss 0 vss_w {bit90_lw_vss}
 
-* coils
+* coils, with a series coil at each port
 XL1 in mid out mid ind_pair l={bit90_l1} k={bit90_k} q={bit90_q} f0={bit90_f0}
 XL2 x 0 ind l={bit90_l2} q={bit90_q} f0={bit90_f0}
+XLp1 p1 in ind l={bit90_lp} q={bit90_q} f0={bit90_f0}
+XLp2 p2 out ind l={bit90_lp} q={bit90_q} f0={bit90_f0}
 
-V1 in 0 dc 0 ac 1 portnum 1 z0 50
-V2 out 0 dc 0 ac 1 portnum 2 z0 50
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 sp lin 15 57g 64g

@@ -1,6 +1,8 @@
-sg13_lv_nmos switch of 20 fingers of 2 um, one-ports at 60 GHz
+sg13_lv_nmos switch of 20 interior fingers of 2 um as extracted, one-ports at 60 GHz
 
-.param width = 40u
+.param wf = 2u fingers = 20
+.param width = {wf * fingers}
+.param area = {wf * 0.38u / 2} perimeter = {wf + 0.38u}
 .csparam width = {width}
 
 * Each port drives a switch of its own, so S is diagonal and every S_i_i
@@ -12,14 +14,15 @@ Rg2 off g2 10k
 Rg3 off g3 10k
 Rg4 off g4 10k
 
+* fingers as extracted, as in switch.sp
 * on, source grounded
-XM1 p1 g1 0 0 sg13_lv_nmos w={width} l=0.13u ng=20
+XM1 p1 g1 0 0 sg13_lv_nmos w={wf} l=0.13u ng=1 m={fingers} ad={area} as={area} pd={perimeter} ps={perimeter} pre_layout=0
 * off, source grounded
-XM2 p2 g2 0 0 sg13_lv_nmos w={width} l=0.13u ng=20
+XM2 p2 g2 0 0 sg13_lv_nmos w={wf} l=0.13u ng=1 m={fingers} ad={area} as={area} pd={perimeter} ps={perimeter} pre_layout=0
 * off, drain grounded
-XM3 0 g3 p3 0 sg13_lv_nmos w={width} l=0.13u ng=20
+XM3 0 g3 p3 0 sg13_lv_nmos w={wf} l=0.13u ng=1 m={fingers} ad={area} as={area} pd={perimeter} ps={perimeter} pre_layout=0
 * off, drain and source tied
-XM4 p4 g4 p4 0 sg13_lv_nmos w={width} l=0.13u ng=20
+XM4 p4 g4 p4 0 sg13_lv_nmos w={wf} l=0.13u ng=1 m={fingers} ad={area} as={area} pd={perimeter} ps={perimeter} pre_layout=0
 
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50

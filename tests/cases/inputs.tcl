@@ -59,10 +59,10 @@ check inputs_kit_differs {
     refuses {size_with $design $kit} "*differs from the device figures' kit nokit"
 }
 
-# a short coil with a large M1 needs a negative C2 MIM, which must stop the sizer
+# M2's junctions on X outgrow C3 when M2 is ten times wider, which must stop the sizer
 check inputs_negative_mim {
     dict set design w2_um 200
-    refuses {size_with $design $kit} "C2 MIM = -* fF is not positive"
+    refuses {size_with $design $kit} "the refinement drives C3 to zero or below*"
 }
 
 check inputs_leakage_over_row {

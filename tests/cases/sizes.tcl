@@ -4,11 +4,26 @@ set design [::gieps::inputs::read [file join $::harness::root design bit90.tcl]]
 set kit [::gieps::inputs::read [file join $::harness::root design kit.tcl]]
 set limits_file [file join $::harness::root signoff bit90.limits.toml]
 
+# the design choices of the first layout with the pass-0 allowance, so that the C3 cases
+# do not follow the committed point
+proc ::sizes_first_layout {design} {
+    foreach {name value} {phase_deg 95.5 k 0.05 w1_um 30 w2_um 20 w3_um 150 lp_ph 0 c3_form mim
+            in_ff 4 out_ff 4 mid_ff 4 x_ff 4} {
+        dict set design $name $value
+    }
+    foreach name {in_out_ff mid_x_ff in_mid_ff out_mid_ff in_x_ff out_x_ff lw_in_ph lw_out_ph lw_mid_ph
+            lw_x_ph lw_vss_ph r_in_ohm r_out_ohm r_mid_ohm r_x_ohm r_vss_ohm} {
+        dict set design $name 0
+    }
+    return $design
+}
+
+
 check sizes_follow_coff {
     set before [::gieps::bit90::size $design $kit $limits_file]
     dict set kit coff_ff_per_um [expr {[dict get $kit coff_ff_per_um] * 1.1}]
     set after [::gieps::bit90::size $design $kit $limits_file]
-    foreach key {c2_mim_w_um c3_mim_w_um l1_ph} {
+    foreach key {c2_mim_ff c3_mim_ff l1_ph l2_ph} {
         expect {[dict get $after $key] != [dict get $before $key]} "$key stayed [dict get $before $key]"
     }
 }
@@ -56,4 +71,36 @@ check sizes_models_hold_coils {
         expect {[regexp "\\.param $param = (\\S+)$unit\\n" $text -> value]} "$param is not in $path"
         relative $value [dict get $sizes $key] 1e-5 $param
     }
+}
+
+# C3 formed by M3 alone: no MIM, and the solved width holds the capacitance that the MIM would
+check sizes_c3_by_switch {
+    set design [::sizes_first_layout $design]
+    set with_mim [::gieps::bit90::size $design $kit $limits_file]
+    dict set design c3_form switch
+    set alone [::gieps::bit90::size $design $kit $limits_file]
+    expect {[dict get $alone c3_mims] == 0 && [dict get $alone c3_mim_w_um] == 0} "C3 MIM drawn with c3_form switch"
+    set per_um [expr {[dict get $kit coff_ff_per_um] + [dict get $kit cj_ff_per_um]}]
+    set grown [expr {([dict get $alone m3_w_um] - [dict get $with_mim m3_w_um]) * $per_um}]
+    # the MIM's capacitance moves into M3, less what the finger grid and the new L1, C2, L2 take
+    relative $grown [dict get $with_mim c3_mim_ff] 0.15 "capacitance added to M3 (fF)"
+}
+
+check sizes_c3_form_unknown {
+    dict set design c3_form nokit
+    refuses {::gieps::bit90::size $design $kit $limits_file} "c3_form = nokit is neither mim nor switch"
+}
+
+# one MIM down to the generator's 2 um side, then two in series of twice the value, then none
+check sizes_c3_pair_under_one {
+    set design [::sizes_first_layout $design]
+    foreach {width mims} {215 1 220 2} {
+        dict set design w3_um $width
+        set sizes [::gieps::bit90::size $design $kit $limits_file]
+        expect {[dict get $sizes c3_mims] == $mims} "with M3 at $width um C3 has [dict get $sizes c3_mims] MIMs, expected $mims"
+        set each [::gieps::mapping::mim_value [dict get $sizes c3_mim_w_um] $kit]
+        relative [expr {$each / $mims}] [dict get $sizes c3_mim_ff] 0.05 "C3 from its MIMs with M3 at $width um"
+    }
+    dict set design w3_um 225
+    refuses {::gieps::bit90::size $design $kit $limits_file} "C3 MIM = * needs two MIMs of * um in series, under the generator*"
 }

@@ -1,0 +1,545 @@
+#!/usr/bin/env tclsh
+# inner route inductance of bit90 inserted into its extracted netlist, outside sign-off
+
+namespace eval ::inner {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cell bit90
+    variable figures {phase_min_deg phase_max_deg insertion_loss_db return_loss_in_db return_loss_out_db}
+    variable tolerance 1e-6
+}
+lappend auto_path [file join $::inner::root sizer]
+package require gieps
+
+proc ::inner::text_of {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::inner::text_to {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::inner::value {text} {
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
+        error "not a value: $text"
+    }
+    set scale [dict get {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} \
+        [string tolower $suffix]]
+    return [expr {double($number) * $scale}]
+}
+
+# Magic names a piece NET__suffix or NET, and leaves some unnamed (net_3_015_22_7,
+# a_12_n40#), which belong to whatever net resistors join them to
+proc ::inner::net_of {node} {
+    set cut [string first __ $node]
+    if {$cut > 0} {
+        return [string range $node 0 [expr {$cut - 1}]]
+    }
+    if {$cut == 0 || [regexp {^(net|a|w)_[0-9n_]+#?$} $node]} {
+        return ""
+    }
+    return $node
+}
+
+proc ::inner::node_name {text} {
+    return [regexp {^[A-Za-z0-9_][^\s=]*$} $text]
+}
+
+# Reads the cell's subcircuit. Returns the physical lines, and for each logical
+# line inside the cell its kind and fields.
+proc ::inner::parse {text where} {
+    variable cell
+    set physical [split $text \n]
+    set logical {}
+    set index 0
+    foreach line $physical {
+        if {[string index $line 0] eq "+" && [llength $logical] > 0} {
+            lset logical end 1 "[lindex $logical end 1] [string range $line 1 end]"
+            lset logical end 2 [expr {[lindex $logical end 2] + 1}]
+        } else {
+            lappend logical [list $index $line 1]
+        }
+        incr index
+    }
+
+    set entries {}
+    set ports {}
+    set state before
+    foreach item $logical {
+        lassign $item index line count
+        set fields [regexp -all -inline {\S+} $line]
+        set at "$where:[expr {$index + 1}]"
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {
+            continue
+        }
+        set kind [string tolower [lindex $fields 0]]
+        switch -- $state {
+            before {
+                if {$kind eq ".subckt" && [lindex $fields 1] eq $cell} {
+                    set ports [lrange $fields 2 end]
+                    set state inside
+                    continue
+                }
+                error "$at: not a line of the extracted netlist: $line"
+            }
+            after {
+                if {$kind eq ".end" && [llength $fields] == 1} {
+                    continue
+                }
+                error "$at: not a line of the extracted netlist: $line"
+            }
+        }
+        if {$kind eq ".ends"} {
+            if {[llength $fields] > 2 || ([llength $fields] == 2 && [lindex $fields 1] ne $cell)} {
+                error "$at: not a line of the extracted netlist: $line"
+            }
+            set state after
+            continue
+        }
+        switch -glob -- $kind {
+            r* - c* {
+                if {[llength $fields] != 4} {
+                    error "$at: not a resistor or capacitor line: $line"
+                }
+                lassign $fields name a b text
+                if {![node_name $a] || ![node_name $b] || [catch {value $text} amount]} {
+                    error "$at: not a resistor or capacitor line: $line"
+                }
+                if {[string match r* $kind] && !($amount > 0)} {
+                    error "$at: a resistor must be above 0 ohm: $line"
+                }
+                lappend entries [dict create kind [string index $kind 0] index $index count $count \
+                    name $name nodes [list $a $b] value $amount text $text]
+            }
+            x* {
+                set rest [lassign $fields name]
+                set nodes {}
+                while {[llength $rest] > 0 && [string first = [lindex $rest 0]] < 0} {
+                    set rest [lassign $rest node]
+                    lappend nodes $node
+                }
+                set nodes [lrange $nodes 0 end-1]
+                if {[llength $nodes] == 0} {
+                    error "$at: not a device line: $line"
+                }
+                foreach node $nodes {
+                    if {![node_name $node]} {
+                        error "$at: not a device line: $line"
+                    }
+                }
+                lappend entries [dict create kind x index $index count $count name $name nodes $nodes]
+            }
+            default {
+                error "$at: not a line of the extracted netlist: $line"
+            }
+        }
+    }
+    if {$state eq "before"} {
+        error "$where has no .subckt $cell"
+    }
+    if {$state eq "inside"} {
+        error "$where: .subckt $cell has no .ends"
+    }
+    return [dict create physical $physical entries $entries ports $ports]
+}
+
+proc ::inner::root_of {node} {
+    upvar 1 parent parent
+    while {[dict get $parent $node] ne $node} {
+        set above [dict get $parent [dict get $parent $node]]
+        dict set parent $node $above
+        set node $above
+    }
+    return $node
+}
+
+# least resistance from the source to every node of its group, Dijkstra over at
+# most one settled node per node in the graph
+proc ::inner::distances {graph source} {
+    set distance [dict create $source 0.0]
+    set before [dict create $source ""]
+    set settled [dict create]
+    set bound [dict size $graph]
+    for {set step 0} {$step < $bound} {incr step} {
+        set best ""
+        dict for {node value} $distance {
+            if {![dict exists $settled $node] && ($best eq "" || $value < $least
+                    || ($value == $least && [string compare $node $best] < 0))} {
+                set best $node
+                set least $value
+            }
+        }
+        if {$best eq ""} {
+            break
+        }
+        dict set settled $best 1
+        foreach {neighbour ohms name} [dict get $graph $best] {
+            set reach [expr {$least + $ohms}]
+            if {![dict exists $distance $neighbour] || $reach < [dict get $distance $neighbour]} {
+                dict set distance $neighbour $reach
+                dict set before $neighbour [list $best $name]
+            }
+        }
+    }
+    if {[dict size $settled] != [dict size $distance]} {
+        error "the search from $source stopped after $bound steps"
+    }
+    return [list $distance $before]
+}
+
+# Every resistor of a net gets a series inductor of the net's inner sum times its
+# resistance over the resistance from the port piece to the farthest device
+# terminal. One L/R ratio over the whole net keeps the current shares of its
+# resistor network. Returns the rewritten text and each net's path.
+proc ::inner::insert {text sums {where netlist}} {
+    set parsed [parse $text $where]
+    set entries [dict get $parsed entries]
+
+    # pieces joined through resistors, the substrate node 0 aside
+    set parent [dict create]
+    set terminals [dict create]
+    set elements [dict create]
+    foreach entry $entries {
+        dict set elements [string tolower [dict get $entry name]] 1
+        foreach node [dict get $entry nodes] {
+            if {![dict exists $parent $node]} {
+                dict set parent $node $node
+            }
+            if {[dict get $entry kind] eq "x"} {
+                dict set terminals $node 1
+            }
+        }
+        if {[dict get $entry kind] eq "r"} {
+            lassign [dict get $entry nodes] a b
+            if {$a ne "0" && $b ne "0"} {
+                set top [root_of $a]
+                set other [root_of $b]
+                if {$top ne $other} {
+                    dict set parent $other $top
+                }
+            }
+        }
+    }
+    set names [dict create]
+    dict for {node -} $parent {
+        set net [net_of $node]
+        if {$net eq "" || $node eq "0"} {
+            continue
+        }
+        set top [root_of $node]
+        if {[dict exists $names $top] && [lindex [dict get $names $top] 0] ne $net} {
+            lassign [dict get $names $top] first piece
+            error "$where: resistors join $first ($piece) and $net ($node), a short"
+        }
+        dict set names $top [list $net $node]
+    }
+
+    set plan [dict create]
+    set inserted [dict create]
+    dict for {net henries} $sums {
+        if {$net ni [dict get $parsed ports]} {
+            error "$where: net $net is missing from the ports of the cell"
+        }
+        if {[dict size [dict filter $parent script {node -} {expr {[net_of $node] eq $net}}]] == 0} {
+            error "$where: net $net is missing from the cell"
+        }
+        set graph [dict create]
+        set members {}
+        set groups [dict create]
+        foreach entry $entries {
+            lassign [dict get $entry nodes] a b
+            if {[dict get $entry kind] ne "r" || $a eq "0" || $b eq "0"} {
+                continue
+            }
+            set top [root_of $a]
+            if {![dict exists $names $top] || [lindex [dict get $names $top] 0] ne $net} {
+                continue
+            }
+            dict set groups $top 1
+            lappend members $entry
+            dict lappend graph $a $b [dict get $entry value] [dict get $entry name]
+            dict lappend graph $b $a [dict get $entry value] [dict get $entry name]
+        }
+        if {[llength $members] == 0} {
+            error "$where: net $net has no resistors"
+        }
+        if {![dict exists $graph $net]} {
+            error "$where: the port piece $net is on no resistor of net $net"
+        }
+
+        lassign [distances $graph $net] distance before
+        set farthest ""
+        dict for {node ohms} $distance {
+            if {[dict exists $terminals $node] && ($farthest eq "" || $ohms > $span
+                    || ($ohms == $span && [string compare $node $farthest] < 0))} {
+                set farthest $node
+                set span $ohms
+            }
+        }
+        if {$farthest eq "" || !($span > 0)} {
+            error "$where: net $net has no device terminal beyond its port piece"
+        }
+        set path {}
+        set node $farthest
+        for {set step 0} {$step < [dict size $distance] && $node ne $net} {incr step} {
+            lassign [dict get $before $node] node name
+            set path [linsert $path 0 $name]
+        }
+        if {$node ne $net} {
+            error "$where: the path of $net to $farthest does not close"
+        }
+        dict set plan $net [dict create farthest $farthest ohms $span path $path \
+            resistors [llength $members] groups [dict size $groups]]
+        foreach entry $members {
+            dict set inserted [dict get $entry index] \
+                [list $entry [expr {$henries * [dict get $entry value] / $span}]]
+        }
+    }
+
+    # each chosen resistor gets an inner node and an inductor after it, and
+    # loses any continuation lines
+    set lines [dict get $parsed physical]
+    set dropped [dict create]
+    dict for {index item} $inserted {
+        lassign $item entry henries
+        set name [dict get $entry name]
+        lassign [dict get $entry nodes] a b
+        set middle inner_$name
+        set inductor L$middle
+        if {[dict exists $parent $middle] || [dict exists $elements [string tolower $inductor]]} {
+            error "$where: $middle is taken, so no inductor can follow $name"
+        }
+        lset lines $index "$name $a $middle [dict get $entry text]\n$inductor $middle $b [format %.12g $henries]"
+        for {set extra 1} {$extra < [dict get $entry count]} {incr extra} {
+            dict set dropped [expr {$index + $extra}] 1
+        }
+    }
+    set kept {}
+    set index 0
+    foreach line $lines {
+        if {![dict exists $dropped $index]} {
+            lappend kept $line
+        }
+        incr index
+    }
+    return [dict create text [join $kept \n] plan $plan]
+}
+
+# Reads the rewritten netlist back: the devices and capacitors must be those of
+# the original, and the inductors along each path must add up to the net's sum.
+proc ::inner::verify {original rewritten plan sums {where netlist}} {
+    variable tolerance
+    set counts {}
+    foreach text [list $original $rewritten] {
+        set devices 0
+        set capacitors 0
+        foreach line [split $text \n] {
+            switch -glob -- [string tolower [string index $line 0]] {
+                x { incr devices }
+                c { incr capacitors }
+            }
+        }
+        lappend counts [list $devices $capacitors]
+    }
+    lassign $counts before after
+    if {$before ne $after} {
+        error "$where: [lindex $before 0] devices and [lindex $before 1] capacitors became [join $after { and }]"
+    }
+
+    set fields [dict create]
+    foreach line [split $rewritten \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 4} {
+            dict set fields [lindex $words 0] [lrange $words 1 end]
+        }
+    }
+    dict for {net entry} $plan {
+        set sum 0.0
+        foreach resistor [dict get $entry path] {
+            set middle inner_$resistor
+            set inductor L$middle
+            if {![dict exists $fields $resistor] || [lindex [dict get $fields $resistor] 1] ne $middle
+                    || ![dict exists $fields $inductor] || [lindex [dict get $fields $inductor] 0] ne $middle} {
+                error "$where: resistor $resistor on the path of $net has no inductor in series"
+            }
+            set sum [expr {$sum + [value [lindex [dict get $fields $inductor] 2]]}]
+        }
+        set expected [dict get $sums $net]
+        if {abs($sum - $expected) > $tolerance * abs($expected)} {
+            error [format "%s: the path of %s carries %.6g H, not its inner sum %.6g H" $where $net $sum $expected]
+        }
+    }
+}
+
+# inner sums in H of each net of the route file
+proc ::inner::sums {wires layers} {
+    set result [dict create]
+    dict for {net henries} [::gieps::wiring::routes $wires $layers] {
+        dict set result $net [dict get $henries inner]
+    }
+    return $result
+}
+
+# signoff's data and logs are dropped from the copy first, so none can stand in for the rerun
+proc ::inner::simulate {folder home} {
+    foreach name {sp_d0.txt sp_d1.txt run.log run.log.cmd post.log post.log.cmd} {
+        file delete [file join $folder $name]
+    }
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec env HOME=$home OMP_NUM_THREADS=1 timeout 600 ngspice -b run.sp > $log 2>@1
+    } message]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder, see $log"
+    }
+}
+
+proc ::inner::post {folder} {
+    variable root
+    variable figures
+    if {[catch {exec tclsh [file join $root bin gieps] figures sp [file normalize $folder] 2>@1} output]} {
+        error "bin/gieps figures sp $folder failed: $output"
+    }
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    foreach name $figures {
+        if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
+            error "bin/gieps figures sp $folder gave no $name: $output"
+        }
+    }
+    return $result
+}
+
+# The models file that run.sp includes names the tree that built the run, and
+# its wires file must be no newer than the extraction.
+proc ::inner::wires_of {rundir deck} {
+    variable cell
+    set models ""
+    foreach line [split [text_of $deck] \n] {
+        if {[regexp "^\\.include\\s+\"?(\\S+/build/models/$cell\\.spice)\"?\\s*\$" $line -> models]} {
+            break
+        }
+    }
+    if {$models eq ""} {
+        error "$deck includes no build/models/$cell.spice"
+    }
+    set wires [file join [file dirname [file dirname $models]] layout $cell.wires]
+    set netlist [file join $rundir netlists $cell.spice]
+    if {![file readable $wires] || ![file readable $netlist]} {
+        error "cannot read $wires or $netlist"
+    }
+    if {[file mtime $wires] > [file mtime $netlist]} {
+        error "$wires is newer than $netlist, so the run is not of this layout"
+    }
+    return $wires
+}
+
+proc ::inner::study {rundir outdir} {
+    variable figures
+    set rundir [file normalize $rundir]
+    set outdir [file normalize $outdir]
+    set corners [lsort [glob -nocomplain -type d -tails -directory [file join $rundir spec sp] *]]
+    if {[llength $corners] == 0} {
+        error "$rundir/spec/sp holds no corner"
+    }
+    set init [file join $rundir spice .spiceinit]
+    if {![file readable $init]} {
+        error "cannot read $init"
+    }
+    file mkdir $outdir
+    foreach name {without with spice} {
+        file delete -force [file join $outdir $name]
+    }
+    file mkdir [file join $outdir spice]
+    file copy $init [file join $outdir spice .spiceinit]
+    set home [file join $outdir spice]
+
+    set layers [::gieps::wiring::thickness [::gieps::wiring::itf]]
+    set rows {}
+    set plans [dict create]
+    foreach corner $corners {
+        set source [file join $rundir spec sp $corner]
+        set wires [wires_of $rundir [file join $source run.sp]]
+        set sums [sums $wires $layers]
+        set signed [post $source]
+
+        # the rerun must give signoff's own figures before anything is changed
+        set plain [file join $outdir without $corner]
+        file mkdir [file dirname $plain]
+        file copy $source $plain
+        simulate $plain $home
+        set without [post $plain]
+        foreach name $figures {
+            if {[dict get $without $name] ne [dict get $signed $name]} {
+                error "the rerun at $corner gives $name [dict get $without $name], signoff's run [dict get $signed $name]"
+            }
+        }
+
+        set changed [file join $outdir with $corner]
+        file mkdir [file dirname $changed]
+        file copy $source $changed
+        set netlist [file join $changed cells.spice]
+        set original [text_of $netlist]
+        set result [insert $original $sums $netlist]
+        verify $original [dict get $result text] [dict get $result plan] $sums $netlist
+        text_to $netlist [dict get $result text]
+        dict set plans $corner [dict get $result plan]
+        simulate $changed $home
+        set with [post $changed]
+
+        foreach name $figures {
+            set before [dict get $without $name]
+            set after [dict get $with $name]
+            lappend rows [list $corner $name $before $after [format %+.3f [expr {$after - $before}]]]
+        }
+    }
+    return [dict create rows $rows plans $plans sums $sums]
+}
+
+proc ::inner::table {rows} {
+    set lines [list [format "%-8s %-20s %10s %10s %10s" corner figure without with change]]
+    foreach row $rows {
+        lappend lines [format "%-8s %-20s %10s %10s %10s" {*}$row]
+    }
+    return [join $lines \n]
+}
+
+proc ::inner::paths {plans sums} {
+    set lines [list [format "%-8s %-5s %8s %10s %7s %10s  %s" corner net pH resistors groups ohms "farthest terminal"]]
+    dict for {corner plan} $plans {
+        dict for {net entry} $plan {
+            lappend lines [format "%-8s %-5s %8.3f %10d %7d %10.3f  %s" $corner $net \
+                [expr {[dict get $sums $net] * 1e12}] [dict get $entry resistors] [dict get $entry groups] \
+                [dict get $entry ohms] [dict get $entry farthest]]
+        }
+    }
+    return [join $lines \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 2} {
+        puts stderr "usage: tclsh study/inner.tcl RUNDIR OUTDIR"
+        exit 2
+    }
+    if {[catch {::inner::study {*}$::argv} result]} {
+        puts stderr "inner: $result"
+        exit 1
+    }
+    set report "[::inner::paths [dict get $result plans] [dict get $result sums]]\n\n[::inner::table [dict get $result rows]]"
+    ::inner::text_to [file join [file normalize [lindex $::argv 1]] table.txt] $report\n
+    puts $report
+}

@@ -1,0 +1,43 @@
+# bit90 sizes at the small end of the layout range, written by hand: each switch at its
+# least width (half of today's M1 and M2, M3 at 20 um), C2 at the generator's 2 um and C3
+# as two 2 um MIMs in series; read by tests/cases/layout_range.tcl
+set block bit90
+set f0_ghz 60
+set phase_deg 95.5
+set z0_ohm 50
+set k 0.05
+set q 15
+set c1_ff 5.607
+set l1_ph 124.683
+set c2_ff 55.9785
+set c3_ff 122.482
+set l2_ph 57.4466
+set m1_ng 8
+set m1_wf_um 1.88
+set m1_w_um 15.04
+set m1_l_um 0.13
+set m2_ng 5
+set m2_wf_um 2
+set m2_w_um 10
+set m2_l_um 0.13
+set m3_ng 10
+set m3_wf_um 2
+set m3_w_um 20
+set m3_l_um 0.13
+set m1_rows 1
+set m2_rows 1
+set m3_rows 1
+set mn_w_um 0.3
+set mn_l_um 0.13
+set mp_w_um 0.5
+set mp_l_um 0.13
+set c2_mim_ff 6.32
+set c2_mim_w_um 2
+set c2_mim_l_um 2
+set c3_mim_ff 3.16
+set c3_mims 2
+set c3_mim_w_um 2
+set c3_mim_l_um 2
+set rb_w_um 0.5
+set rb_l_um 19.415
+set node_pass 0
