@@ -29,28 +29,49 @@ set rb_w_um 0.5
 
 # extraction pass
 # Wiring of the extracted netlist beyond the schematic, written by bin/gieps backannotate bit90
-# from the pass that it names. Capacitance from an RF net to any net that is not an RF net counts
-# to VSS. Resistance runs from each port to the drain and source pins of the switch fingers on its
-# net, those pins shorted together.
-# Pass 0 is the allowance before the first extraction.
+# from the pass that it names. The gate nets g1, g2 and g3 are nodes of their own, because their
+# 10 kohm feeds leave them floating at f0. Capacitance from an RF or gate net to any other net
+# (VSS, substrate, D, VDD, dn) counts to VSS. Resistance runs from each port to the drain and
+# source pins of the switch fingers on its net, those pins shorted together.
+# Pass 0 is the allowance before the first extraction (4 fF from each RF net to VSS, 0 elsewhere).
+# The gate keys came in at 0 after pass 2, so until the next pass the RF keys to VSS still hold the
+# capacitance to the gates.
 set node_pass 2
-set in_ff 4.11
-set out_ff 4.01
-set mid_ff 4.39
-set x_ff 40.13
+set in_ff 2.44
+set out_ff 2.19
+set mid_ff 2.65
+set x_ff 31.34
 set in_out_ff 5.15
 set mid_x_ff 4.25
-set in_mid_ff 0.39
+set in_mid_ff 0.33
 set out_mid_ff 0.48
 set in_x_ff 0.01
 set out_x_ff 0.09
-set lw_in_ph 1.28
-set lw_out_ph 1.52
-set lw_mid_ph 5.48
-set lw_x_ph 4.05
+set g1_ff 6.40
+set g2_ff 5.49
+set g3_ff 35.28
+set in_g1_ff 1.72
+set out_g1_ff 1.77
+set mid_g1_ff 0.02
+set x_g1_ff 0.00
+set in_g2_ff 0.00
+set out_g2_ff 0.03
+set mid_g2_ff 1.76
+set x_g2_ff 0.95
+set in_g3_ff 0.00
+set out_g3_ff 0.02
+set mid_g3_ff 0.01
+set x_g3_ff 7.74
+set g1_g2_ff 0.53
+set g1_g3_ff 0.00
+set g2_g3_ff 1.35
+set lw_in_ph 1.27
+set lw_out_ph 1.53
+set lw_mid_ph 5.63
+set lw_x_ph 4.02
 set lw_vss_ph 0.00
 set r_in_ohm 5.94
 set r_out_ohm 5.94
 set r_mid_ohm 6.24
-set r_x_ohm 1.43
+set r_x_ohm 1.44
 set r_vss_ohm 0.57

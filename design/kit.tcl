@@ -12,6 +12,48 @@ set cj_ff_per_um_ss_hot 0.2919
 set ron_ohm_um_ff_cold 524.9
 set coff_ff_per_um_ff_cold 0.2333
 set cj_ff_per_um_ff_cold 0.2294
+# gate_tt, cornerMOSlv.lib mos_tt, 27 C, 1.2 V
+set off_cds_ff_per_um 0.0003377
+set off_cgd_ff_per_um 0.4805
+set off_cgs_ff_per_um 0.4805
+set off_cdb_ff_per_um 0.2253
+set off_csb_ff_per_um 0.2253
+set off_cgb_ff_per_um 0.06198
+set on_cds_ff_per_um -0.0833
+set on_cgd_ff_per_um 0.7326
+set on_cgs_ff_per_um 0.7326
+set on_cdb_ff_per_um 0.2498
+set on_csb_ff_per_um 0.2498
+set on_cgb_ff_per_um 0.002975
+set on_ron_ohm_um 664.1
+# gate_ss_hot, cornerMOSlv.lib mos_ss, 125 C, 1.08 V
+set off_cds_ff_per_um_ss_hot 0.0003082
+set off_cgd_ff_per_um_ss_hot 0.4664
+set off_cgs_ff_per_um_ss_hot 0.4664
+set off_cdb_ff_per_um_ss_hot 0.2619
+set off_csb_ff_per_um_ss_hot 0.2619
+set off_cgb_ff_per_um_ss_hot 0.06396
+set on_cds_ff_per_um_ss_hot -0.07723
+set on_cgd_ff_per_um_ss_hot 0.6991
+set on_cgs_ff_per_um_ss_hot 0.6991
+set on_cdb_ff_per_um_ss_hot 0.2858
+set on_csb_ff_per_um_ss_hot 0.2858
+set on_cgb_ff_per_um_ss_hot 0.003129
+set on_ron_ohm_um_ss_hot 1004
+# gate_ff_cold, cornerMOSlv.lib mos_ff, -40 C, 1.32 V
+set off_cds_ff_per_um_ff_cold 0.0003686
+set off_cgd_ff_per_um_ff_cold 0.495
+set off_cgs_ff_per_um_ff_cold 0.495
+set off_cdb_ff_per_um_ff_cold 0.2004
+set off_csb_ff_per_um_ff_cold 0.2004
+set off_cgb_ff_per_um_ff_cold 0.06158
+set on_cds_ff_per_um_ff_cold -0.08902
+set on_cgd_ff_per_um_ff_cold 0.7644
+set on_cgs_ff_per_um_ff_cold 0.7644
+set on_cdb_ff_per_um_ff_cold 0.2258
+set on_csb_ff_per_um_ff_cold 0.2258
+set on_cgb_ff_per_um_ff_cold 0.002913
+set on_ron_ohm_um_ff_cold 528.8
 # leak_ff_hot, cornerMOSlv.lib mos_ff, 125 C, 1.32 V
 set gate_leak_na_per_um 0.4054
 # rppd_typ, cornerRES.lib res_typ, 27 C

@@ -2,7 +2,10 @@
 
 namespace eval ::gieps::backannotate {
     variable rf {IN OUT MID X}
-    variable capacitances {in_ff out_ff mid_ff x_ff in_out_ff mid_x_ff in_mid_ff out_mid_ff in_x_ff out_x_ff}
+    variable gates {g1 g2 g3}
+    variable capacitances {in_ff out_ff mid_ff x_ff in_out_ff mid_x_ff in_mid_ff out_mid_ff in_x_ff out_x_ff
+        g1_ff g2_ff g3_ff in_g1_ff out_g1_ff mid_g1_ff x_g1_ff in_g2_ff out_g2_ff mid_g2_ff x_g2_ff
+        in_g3_ff out_g3_ff mid_g3_ff x_g3_ff g1_g2_ff g1_g3_ff g2_g3_ff}
     variable inductances {lw_in_ph lw_out_ph lw_mid_ph lw_x_ph lw_vss_ph}
     variable resistances {r_in_ohm r_out_ohm r_mid_ohm r_x_ohm r_vss_ohm}
     variable switch_model sg13_lv_nmos
@@ -187,11 +190,12 @@ proc ::gieps::backannotate::group_net {node} {
     return [expr {[dict exists $names $top] ? [lindex [dict get $names $top] 0] : ""}]
 }
 
-# Returns the wiring capacitance in fF of each RF net to ground (any net that is
-# not an RF net) and of each pair of RF nets, and the resistance in ohm from each RF port
-# and from VSS to the switch pins of its net, from a cell's extracted rc netlist.
+# Returns the wiring capacitance in fF of each RF or gate net to ground (any net that
+# is none of them) and of each pair of those nets, and the resistance in ohm from each RF
+# port and from VSS to the switch pins of its net, from a cell's extracted rc netlist.
 proc ::gieps::backannotate::read_netlist {path cell} {
     variable rf
+    variable gates
     variable capacitances
     variable switch_model
     if {![file readable $path]} {
@@ -346,16 +350,18 @@ proc ::gieps::backannotate::read_netlist {path cell} {
         }
         dict set names $top [list $net $node]
     }
+    set found [dict create]
+    dict for {top entry} $names {
+        dict set found [lindex $entry 0] 1
+    }
     foreach net $rf {
-        set found 0
-        dict for {top entry} $names {
-            if {[lindex $entry 0] eq $net} {
-                set found 1
-                break
-            }
-        }
-        if {$net ni $ports || !$found} {
+        if {$net ni $ports || ![dict exists $found $net]} {
             error "$path: RF net $net is missing from $cell"
+        }
+    }
+    foreach net $gates {
+        if {![dict exists $found $net]} {
+            error "$path: gate net $net is missing from $cell"
         }
     }
     if {"VSS" ni $ports} {
@@ -366,26 +372,22 @@ proc ::gieps::backannotate::read_netlist {path cell} {
     foreach key $capacitances {
         dict set figures $key 0.0
     }
+    # A capacitor between two pieces of one net, or between two nets that are neither RF
+    # nor gate nets, carries no current in the lumped model and is left out.
+    set own [list {*}$rf {*}$gates]
     foreach capacitor $capacitors {
         lassign $capacitor a b farads
         set ends {}
         foreach node [list $a $b] {
-            set net [group_net $node]
-            if {$net in $rf} {
-                lappend ends $net
+            set index [lsearch -exact $own [group_net $node]]
+            if {$index >= 0} {
+                lappend ends $index
             }
         }
-        if {[llength $ends] == 0 || ([llength $ends] == 2 && [lindex $ends 0] eq [lindex $ends 1])} {
+        if {[llength $ends] == 0 || ([llength $ends] == 2 && [lindex $ends 0] == [lindex $ends 1])} {
             continue
         }
-        if {[llength $ends] == 1} {
-            set key [string tolower [lindex $ends 0]]_ff
-        } else {
-            set ends [lsort -command [list apply {{rf a b} {
-                expr {[lsearch $rf $a] - [lsearch $rf $b]}
-            }} $rf] $ends]
-            set key [string tolower [join $ends _]]_ff
-        }
+        set key [string tolower [join [lmap index [lsort -integer $ends] {lindex $own $index}] _]]_ff
         dict set figures $key [expr {[dict get $figures $key] + $farads * 1e15}]
     }
 

@@ -4,6 +4,16 @@ namespace eval ::gieps::bit90 {
     # corner, suffix of its kit figures, and the MIM scale of its cornerCAP.lib section
     # (cap_wcs at ss_hot and cap_bcs at ff_cold scale area and edge alike)
     variable corners {tt "" 1.0 ss_hot _ss_hot 1.1 ff_cold _ff_cold 0.9}
+
+    # keys of the extraction pass in design/bit90.tcl
+    variable annotated {
+        in_ff out_ff mid_ff x_ff g1_ff g2_ff g3_ff
+        in_out_ff mid_x_ff in_mid_ff out_mid_ff in_x_ff out_x_ff
+        in_g1_ff out_g1_ff mid_g1_ff x_g1_ff in_g2_ff out_g2_ff mid_g2_ff x_g2_ff
+        in_g3_ff out_g3_ff mid_g3_ff x_g3_ff g1_g2_ff g1_g3_ff g2_g3_ff
+        lw_in_ph lw_out_ph lw_mid_ph lw_x_ph lw_vss_ph
+        r_in_ohm r_out_ohm r_mid_ohm r_x_ohm r_vss_ohm
+    }
 }
 
 proc ::gieps::bit90::size {design kit limits} {
@@ -29,12 +39,9 @@ proc ::gieps::bit90::size {design kit limits} {
     set rb_w [$in $design rb_w_um min 0.5]
     set pass [::gieps::inputs::whole $design node_pass min 0 max 3]
     set annotated [dict create]
-    foreach name {in_ff out_ff mid_ff x_ff in_out_ff mid_x_ff in_mid_ff out_mid_ff in_x_ff out_x_ff
-            lw_in_ph lw_out_ph lw_mid_ph lw_x_ph lw_vss_ph r_in_ohm r_out_ohm r_mid_ohm r_x_ohm r_vss_ohm} {
+    foreach name $::gieps::bit90::annotated {
         dict set annotated $name [$in $design $name min 0]
     }
-    set mid [dict get $annotated mid_ff]
-    set x [dict get $annotated x_ff]
 
     # device figures
     set coff [$in $kit coff_ff_per_um above 0]
@@ -80,20 +87,17 @@ proc ::gieps::bit90::size {design kit limits} {
     set model [model $design $kit "" $widths $annotated]
     dict set model l1 [dict get $form l1]
     dict set model l2 [dict get $form l2]
-    dict set model c2 [expr {max(0.1 * [dict get $form c2], [dict get $form c2] - [dict get $model coff2] \
-        - [dict get $model cj2] - [dict get $model c_mid])}]
-    set held [expr {2.0 * [dict get $model cj2] + [dict get $model c_mid] + [dict get $model c_x]}]
+    set coff_ff [expr {[$in $kit coff_ff_per_um above 0] * 1e-15}]
+    set cj_ff [expr {[$in $kit cj_ff_per_um above 0] * 1e-15}]
+    dict set model c2 [expr {max(0.1 * [dict get $form c2], [dict get $form c2] - ($coff_ff + $cj_ff) * $m2_w \
+        - [dict get $model c_mid])}]
+    set held [expr {2.0 * $cj_ff * $m2_w + [dict get $model c_mid] + [dict get $model c_x]}]
     if {$form3 eq "mim"} {
-        dict set model c3 [expr {max(0.1 * [dict get $form c3], [dict get $form c3] - $held \
-            - [dict get $model coff3] - [dict get $model cj3])}]
+        dict set model c3 [expr {max(0.1 * [dict get $form c3], [dict get $form c3] - $held - ($coff_ff + $cj_ff) * $m3_w)}]
         set refined [::gieps::refine::solve $model $phi]
     } else {
-        set per_um [expr {([dict get $model coff3] + [dict get $model cj3]) / $m3_w}]
         dict set model c3 0.0
-        dict set model w3 [expr {max(0.1 * $m3_w, ([dict get $form c3] - $held) / $per_um)}]
-        dict set model coff_per_um [expr {[dict get $model coff3] / $m3_w}]
-        dict set model cj_per_um [expr {[dict get $model cj3] / $m3_w}]
-        dict set model ron_um [expr {[dict get $model ron3] * $m3_w}]
+        dict set model w3 [expr {max(0.1 * $m3_w, ([dict get $form c3] - $held) / ($coff_ff + $cj_ff))}]
         set refined [::gieps::refine::solve $model $phi 20 1e-9 {l1 c2 w3 l2}]
         set w3 [dict get $refined w3]
         lassign [::gieps::mapping::fingers M3 $w3 $finger] m3_ng m3_wf m3_w
@@ -163,22 +167,26 @@ proc ::gieps::bit90::model {design kit corner widths annotated} {
     set in ::gieps::inputs::number
     set model [dict create \
         f0 [expr {[$in $design f0_ghz above 0] * 1e9}] z0 [$in $design z0_ohm above 0] \
-        k [$in $design k min 0 max 0.5] q [$in $design q above 0] lp [expr {[$in $design lp_ph min 0] * 1e-12}]]
+        k [$in $design k min 0 max 0.5] q [$in $design q above 0] lp [expr {[$in $design lp_ph min 0] * 1e-12}] \
+        rb [expr {[$in $design rb_kohm above 0] * 1e3}]]
+
+    # every finger alike, so one set of figures per um serves the three switches
+    set figures [dict create ron_um [$in $kit ron_ohm_um$suffix above 0]]
+    foreach name {off_cds off_cgd off_cgs off_cdb off_csb off_cgb on_cgd on_cgs on_cdb on_csb on_cgb} {
+        dict set figures $name [expr {[$in $kit ${name}_ff_per_um$suffix min 0] * 1e-15}]
+    }
     foreach switch {1 2 3} {
-        set width [dict get $widths m${switch}_w_um]
-        dict set model coff$switch [expr {[$in $kit coff_ff_per_um$suffix above 0] * $width * 1e-15}]
-        dict set model cj$switch [expr {[$in $kit cj_ff_per_um$suffix above 0] * $width * 1e-15}]
-        dict set model ron$switch [expr {[$in $kit ron_ohm_um$suffix above 0] / $width}]
+        dict set model w$switch [dict get $widths m${switch}_w_um]
+        dict set model fig$switch $figures
     }
-    foreach net {in out mid x} {
-        dict set model c_$net [expr {[dict get $annotated ${net}_ff] * 1e-15}]
-    }
-    foreach pair {in_out mid_x in_mid out_mid in_x out_x} {
-        dict set model c_$pair [expr {[dict get $annotated ${pair}_ff] * 1e-15}]
-    }
-    foreach net {in out mid x vss} {
-        dict set model lw_$net [expr {[dict get $annotated lw_${net}_ph] * 1e-12}]
-        dict set model r_$net [dict get $annotated r_${net}_ohm]
+
+    dict for {name value} $annotated {
+        switch -glob -- $name {
+            *_ff {dict set model c_[string range $name 0 end-3] [expr {$value * 1e-15}]}
+            lw_*_ph {dict set model [string range $name 0 end-3] [expr {$value * 1e-12}]}
+            r_*_ohm {dict set model [string range $name 0 end-4] $value}
+            default {error "annotated key $name has no place in the model"}
+        }
     }
     return $model
 }

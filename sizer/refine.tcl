@@ -42,47 +42,66 @@ proc ::gieps::refine::network {model state lossy} {
     apply $coil l2 x 0 [apply $get l2]
 
     # switches: M1 and M2 are on in state 1, M3 in state 0
-    foreach {switch a b on} [list 1 in_w out_w [expr {$state == 1}] 2 mid_w x_w [expr {$state == 1}] \
-            3 x_w vss_w [expr {$state == 0}]] {
-        lassign [switch_values $model $switch] coff cj ron
-        # the wiring from each side's port to the fingers is in series with the channel
-        set ron [expr {$ron + [apply $get r_[string range $a 0 end-2]] + [apply $get r_[string range $b 0 end-2]]}]
+    # Each gate is a node of its own, fed through rb, because the gates float at 60 GHz.
+    # The wiring resistance of each net runs from its port to the fingers of its switches, so the
+    # switches and their own capacitances sit behind it, and the MIMs and the wiring in front.
+    foreach net {in out mid x vss} {
+        set ohms [apply $get r_$net]
+        lappend network [expr {$lossy && $ohms > 0 ? [list R r_$net ${net}_w ${net}_s $ohms] \
+            : [list S r_$net ${net}_w ${net}_s]}]
+    }
+    foreach {switch a b on} [list 1 in_s out_s [expr {$state == 1}] 2 mid_s x_s [expr {$state == 1}] \
+            3 x_s vss_s [expr {$state == 0}]] {
+        set values [switch_values $model $switch]
+        set gate g$switch
+        set mode [expr {$on ? "on" : "off"}]
         if {$on} {
-            if {$lossy} {
-                lappend network [list R m$switch $a $b $ron]
-            } else {
-                lappend network [list S m$switch $a $b]
-            }
+            set ron [dict get $values ron]
+            lappend network [expr {$lossy ? [list R m$switch $a $b $ron] : [list S m$switch $a $b]}]
         } else {
-            lappend network [list C m$switch $a $b $coff]
+            lappend network [list C m$switch $a $b [dict get $values off_cds]]
         }
-        lappend network [list C m${switch}d $a vss_w $cj]
-        if {$switch != 3} {
-            lappend network [list C m${switch}s $b vss_w $cj]
+        foreach {part from to} [list cgd $a $gate cgs $b $gate cgb $gate vss_w cdb $a vss_w csb $b vss_w] {
+            lappend network [list C m$switch$part $from $to [dict get $values ${mode}_$part]]
+        }
+        if {$lossy} {
+            lappend network [list R rb$switch $gate 0 [apply $get rb]]
         }
     }
 
-    # capacitors and wiring
+    # capacitors and wiring; c_NET runs to VSS and c_NET_NET between two nets
     lappend network [list C c2 mid_w x_w [apply $get c2]] [list C c3 x_w vss_w [apply $get c3]]
+    set node {{net} {expr {[string match g* $net] ? $net : "${net}_w"}}}
+    foreach key [lsort [dict keys $model c_*]] {
+        set nets [lrange [split $key _] 1 end]
+        if {[llength $nets] == 1} {
+            lappend network [list C w_[lindex $nets 0] [apply $node [lindex $nets 0]] vss_w [dict get $model $key]]
+        } elseif {[llength $nets] == 2} {
+            lappend network [list C w_[join $nets _] [apply $node [lindex $nets 0]] [apply $node [lindex $nets 1]] \
+                [dict get $model $key]]
+        } else {
+            error "model key $key names no net or pair of nets"
+        }
+    }
     foreach net {in out mid x} {
-        lappend network [list C w_$net ${net}_w vss_w [apply $get c_$net]]
+        if {![dict exists $model c_$net]} {
+            error "model has no c_$net"
+        }
     }
-    foreach pair {in_out mid_x in_mid out_mid in_x out_x} {
-        lassign [split $pair _] a b
-        lappend network [list C w_$pair ${a}_w ${b}_w [apply $get c_$pair]]
-    }
-    return $network
+
+    # a gate with no capacitance left is no node
+    return [lsearch -all -inline -not -regexp $network {^C \S+ \S+ \S+ 0(\.0*)?$}]
 }
 
-# off capacitance, junction and on resistance of one switch
-# A model that sizes M3 holds its width w3 (um) with figures per um; the others hold each value.
+# element values of one switch at its width, from the figures per um
 proc ::gieps::refine::switch_values {model switch} {
-    if {[dict exists $model w$switch]} {
-        set width [dict get $model w$switch]
-        return [list [expr {[dict get $model coff_per_um] * $width}] [expr {[dict get $model cj_per_um] * $width}] \
-            [expr {[dict get $model ron_um] / $width}]]
+    set width [dict get $model w$switch]
+    set figures [dict get $model fig$switch]
+    set values [dict create ron [expr {[dict get $figures ron_um] / $width}]]
+    foreach name {off_cds off_cgd off_cgs off_cdb off_csb off_cgb on_cgd on_cgs on_cdb on_csb on_cgb} {
+        dict set values $name [expr {[dict get $figures $name] * $width}]
     }
-    return [list [dict get $model coff$switch] [dict get $model cj$switch] [dict get $model ron$switch]]
+    return $values
 }
 
 # S21 of both states and S11, S22 at one frequency

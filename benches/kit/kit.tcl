@@ -7,6 +7,9 @@ namespace eval ::kit {
         switch_tt      {bench switch.sp lib {cornerMOSlv.lib mos_tt} temp 27 vdd 1.2 suffix ""}
         switch_ss_hot  {bench switch.sp lib {cornerMOSlv.lib mos_ss} temp 125 vdd 1.08 suffix _ss_hot}
         switch_ff_cold {bench switch.sp lib {cornerMOSlv.lib mos_ff} temp -40 vdd 1.32 suffix _ff_cold}
+        gate_tt        {bench gate.sp lib {cornerMOSlv.lib mos_tt} temp 27 vdd 1.2 suffix ""}
+        gate_ss_hot    {bench gate.sp lib {cornerMOSlv.lib mos_ss} temp 125 vdd 1.08 suffix _ss_hot}
+        gate_ff_cold   {bench gate.sp lib {cornerMOSlv.lib mos_ff} temp -40 vdd 1.32 suffix _ff_cold}
         leak_ff_hot    {bench leak.sp lib {cornerMOSlv.lib mos_ff} temp 125 vdd 1.32 suffix ""}
         rppd_typ       {bench rppd.sp lib {cornerRES.lib res_typ} temp 27 suffix ""}
         mim_typ        {bench mim.sp lib {cornerCAP.lib cap_typ} temp 27 suffix ""}
@@ -15,10 +18,20 @@ namespace eval ::kit {
     variable figures {
         switch.sp  {ron_ohm_um coff_ff_per_um cj_ff_per_um}
         oneport.sp {ron_ohm_um coff_ff_per_um cj_ff_per_um}
+        gate.sp    {off_cds_ff_per_um off_cgd_ff_per_um off_cgs_ff_per_um
+                    off_cdb_ff_per_um off_csb_ff_per_um off_cgb_ff_per_um
+                    on_cds_ff_per_um on_cgd_ff_per_um on_cgs_ff_per_um
+                    on_cdb_ff_per_um on_csb_ff_per_um on_cgb_ff_per_um on_ron_ohm_um}
         leak.sp    {gate_leak_na_per_um}
         rppd.sp    {rppd_ohm_sq rppd_end_ohm}
         mim.sp     {mim_ff_per_um2 mim_ff_per_um}
     }
+
+    # share of the greatest capacitance of a run that a capacitance may fall below zero
+    variable negative 0.03
+
+    # share by which on_cds may miss the charge partition of the channel
+    variable partition 0.03
 }
 
 proc ::kit::kit_folder {} {
@@ -127,9 +140,63 @@ proc ::kit::parse {text names} {
     return $values
 }
 
+# capacitances of one run, every *_ff_per_um figure
+proc ::kit::screen {values} {
+    variable negative
+    variable partition
+
+    set greatest 0.0
+    dict for {name value} $values {
+        if {[string match *_ff_per_um $name]} {
+            set greatest [expr {max($greatest, $value)}]
+        }
+    }
+
+    # In the on state the channel is a distributed RC line and its gate
+    # charge is shared between drain and source, so -Im Y12 holds minus one
+    # sixth of the channel's gate capacitance. on_cds is held to that value
+    # instead of the sign rule.
+    dict for {name value} $values {
+        if {![string match *_ff_per_um $name] || $name eq "on_cds_ff_per_um"} {
+            continue
+        }
+        if {$value < -$negative * $greatest} {
+            error [format "figure %s is a negative capacitance: %.4g fF/um, more than %g %% of the greatest (%.4g fF/um)" \
+                $name $value [expr {100.0 * $negative}] $greatest]
+        }
+    }
+
+    if {[dict exists $values on_cds_ff_per_um]} {
+        foreach name {off_cds off_cgd off_cgs on_cgd on_cgs on_cds} {
+            if {![dict exists $values ${name}_ff_per_um]} {
+                error "figure ${name}_ff_per_um is missing"
+            }
+            set $name [dict get $values ${name}_ff_per_um]
+        }
+        set expected [expr {$off_cds - ($on_cgd + $on_cgs - $off_cgd - $off_cgs) / 6.0}]
+        if {abs($on_cds - $expected) > $partition * abs($expected)} {
+            error [format "figure on_cds_ff_per_um = %.4g fF/um, the channel's charge partition gives %.4g fF/um" \
+                $on_cds $expected]
+        }
+    }
+    return $values
+}
+
 proc ::kit::measure {folder bench run} {
     variable figures
-    return [parse [simulate $folder $bench $run] [dict get $figures $bench]]
+    return [screen [parse [simulate $folder $bench $run] [dict get $figures $bench]]]
+}
+
+# coff and cj with the gate node folded away, as when it floats behind its bias resistor
+proc ::kit::floating {cds cgd cgs cdb csb cgb} {
+    set total [expr {$cgd + $cgs + $cgb}]
+    if {$total <= 0} {
+        error "the gate has no capacitance: cgd + cgs + cgb = $total"
+    }
+    set coff [expr {$cds + $cgd * $cgs / $total}]
+    set drain [expr {$cdb + $cgd * $cgb / $total}]
+    set source [expr {$csb + $cgs * $cgb / $total}]
+    return [dict create coff $coff cj [expr {($drain + $source) / 2.0}] drain $drain source $source]
 }
 
 # every run first, then design/kit.tcl in one rename, so a failure writes nothing

@@ -1,8 +1,11 @@
 # extracted wiring read back into the design file
 
 set small_netlist [file join $::harness::root tests fixtures backannotate small.spice]
-set small_figures {in_ff 1.85 out_ff 3.75 mid_ff 1.0 x_ff 34.95 in_out_ff 5.35 mid_x_ff 5.02
-    in_mid_ff 0.41 out_mid_ff 0.48 in_x_ff 0.014 out_x_ff 0.088}
+set small_figures {in_ff 1.75 out_ff 3.75 mid_ff 0.3 x_ff 33.35 in_out_ff 5.35 mid_x_ff 5.02
+    in_mid_ff 0.41 out_mid_ff 0.48 in_x_ff 0.014 out_x_ff 0.088 g1_ff 5.0 g2_ff 2.46 g3_ff 7.3
+    in_g1_ff 0.72 out_g1_ff 0.83 mid_g1_ff 0.015 x_g1_ff 0.003 in_g2_ff 0.022 out_g2_ff 0.031
+    mid_g2_ff 1.15 x_g2_ff 0.95 in_g3_ff 0.004 out_g3_ff 0.023 mid_g3_ff 0.009 x_g3_ff 7.7
+    g1_g2_ff 0.53 g1_g3_ff 0.035 g2_g3_ff 1.55}
 
 # Series and parallel resistors of the small netlist, from each port to the drain and
 # source pins of the switch fingers X0, X1 and X2. The MIM pin (0.29 ohm from MID's junction,
@@ -55,36 +58,63 @@ check backannotate_small_by_hand {
     }
 }
 
-# IN and OUT traded on every line must trade in_ff with out_ff and in_mid_ff with out_mid_ff
-check backannotate_in_out_swapped {
-    set path [netlist_swap swapped IN OUT]
-    set figures [read_small $path]
-    foreach {key expected} {in_ff 3.75 out_ff 1.85 in_mid_ff 0.48 out_mid_ff 0.41 in_x_ff 0.088 out_x_ff 0.014
-            in_out_ff 5.35} {
-        near [dict get $figures $key] $expected 1e-9 $key
+# The figures of the small netlist with two nets traded. Every figure of the fixture
+# differs from every other, so a key that follows the wrong net shows.
+proc traded_figures {first second} {
+    set order {in out mid x g1 g2 g3}
+    set traded [dict create]
+    dict for {key value} $::small_figures {
+        set parts [split $key _]
+        if {[lindex $parts 0] eq "r"} {
+            set head r_
+            set parts [lrange $parts 1 end]
+        } else {
+            set head ""
+        }
+        set nets {}
+        foreach net [lrange $parts 0 end-1] {
+            lappend nets [expr {$net eq $first ? $second : $net eq $second ? $first : $net}]
+        }
+        set nets [lsort -command [list apply {{order a b} {
+            expr {[lsearch $order $a] - [lsearch $order $b]}
+        }} $order] $nets]
+        dict set traded $head[join $nets _]_[lindex $parts end] $value
     }
-    near [dict get $figures r_in_ohm] [dict get $::small_figures r_out_ohm] 1e-9 "r_in_ohm"
-    near [dict get $figures r_out_ohm] [dict get $::small_figures r_in_ohm] 1e-9 "r_out_ohm"
+    return $traded
 }
 
-check backannotate_mid_x_swapped {
-    set path [netlist_swap mid_x MID X]
-    set figures [read_small $path]
-    foreach {key expected} {mid_ff 34.95 x_ff 1.0 in_mid_ff 0.014 in_x_ff 0.41 out_mid_ff 0.088 out_x_ff 0.48
-            mid_x_ff 5.02} {
-        near [dict get $figures $key] $expected 1e-9 $key
+# two nets traded on every line must trade every key that names one of them, in both orders
+check backannotate_nets_swapped {
+    foreach {first second} {IN OUT MID X g1 g3 g1 g2 g2 g3} {
+        set figures [read_small [netlist_swap swapped_$first$second $first $second]]
+        set expected [traded_figures [string tolower $first] [string tolower $second]]
+        expect {[lsort [dict keys $figures]] eq [lsort [dict keys $expected]]} "$first and $second: keys [dict keys $figures]"
+        dict for {key value} $expected {
+            near [dict get $figures $key] $value 1e-9 "$key with $first and $second traded"
+        }
     }
-    near [dict get $figures r_mid_ohm] [dict get $::small_figures r_x_ohm] 1e-9 "r_mid_ohm"
-    near [dict get $figures r_x_ohm] [dict get $::small_figures r_mid_ohm] 1e-9 "r_x_ohm"
+    set expected [traded_figures g1 g3]
+    foreach {key value} {g1_ff 7.3 g3_ff 5.0 in_g1_ff 0.004 in_g3_ff 0.72 x_g1_ff 7.7 x_g3_ff 0.003
+            g1_g2_ff 1.55 g2_g3_ff 0.53 g1_g3_ff 0.035 x_ff 33.35} {
+        near [dict get $expected $key] $value 1e-12 "$key of the traded figures"
+    }
 }
 
-# the piece net_3_015_22_7 carries no name and reaches OUT only through Rw4
+# The pieces net_3_015_22_7 and net_4_2_17_3 carry no name and reach OUT and g2 only
+# through Rw4 and Rw21.
 check backannotate_piece_through_resistor {
     set path [netlist_variant cut {"Rw4 OUT__label1xn0 net_3_015_22_7 2.2k" ""}]
     set figures [read_small $path]
     near [dict get $figures out_ff] 3.30 1e-9 "out_ff without Rw4"
-    near [dict get $figures in_ff] 2.05 1e-9 "in_ff without Rw4"
+    near [dict get $figures in_ff] 1.95 1e-9 "in_ff without Rw4"
     near [dict get $figures in_out_ff] 5.15 1e-9 "in_out_ff without Rw4"
+    set path [netlist_variant cut_gate {"Rw21 g2__a_1679_2514t0 net_4_2_17_3 310" ""}]
+    set figures [read_small $path]
+    near [dict get $figures mid_g2_ff] 0.7 1e-9 "mid_g2_ff without Rw21"
+    near [dict get $figures mid_ff] 0.75 1e-9 "mid_ff without Rw21"
+    near [dict get $figures g2_g3_ff] 1.35 1e-9 "g2_g3_ff without Rw21"
+    near [dict get $figures g3_ff] 7.5 1e-9 "g3_ff without Rw21"
+    near [dict get $figures g2_ff] 2.46 1e-9 "g2_ff without Rw21"
 }
 
 check backannotate_values_with_suffixes {
@@ -122,20 +152,29 @@ check backannotate_rf_net_missing {
         "*RF net X is missing from bit90"
 }
 
+# Magic names each gate net after its label, so a gate net under another name is missing.
+check backannotate_gate_net_missing {
+    foreach gate {g1 g2 g3} {
+        set text [regsub -all "\\m${gate}(?=__|\\s|\$)" [text_of $::small_netlist] gate[string index $gate 1]]
+        set path [text_to [file join [scratch backannotate_no_$gate] bit90.spice] $text]
+        refuses {read_small $path} "*: gate net $gate is missing from bit90"
+    }
+}
+
 check backannotate_garbled_line {
     refuses {read_small [netlist_variant garbled {"Cw12 IN__label0xt0" "Cw12IN__label0xt0"}]} \
-        "*:48: a capacitor needs four fields: Cw12IN__label0xt0 OUT__label1xt0 4f"
+        "*:54: a capacitor needs four fields: Cw12IN__label0xt0 OUT__label1xt0 4f"
     refuses {read_small [netlist_variant five {"Rw3 OUT OUT__label1xn0 1.5" "Rw3 OUT OUT__label1xn0 1.5 0.5"}]} \
-        "*:17: a resistor needs four fields: *"
+        "*:22: a resistor needs four fields: *"
     refuses {read_small [netlist_variant inductor {"Cw24 " "L1 IN OUT 1p\nCw24 "}]} \
-        "*:60: not a line of the extracted netlist: L1 IN OUT 1p"
+        "*:66: not a line of the extracted netlist: L1 IN OUT 1p"
     refuses {read_small [netlist_variant text {"Cw24 " "here is text\nCw24 "}]} \
-        "*:60: not a line of the extracted netlist: here is text"
+        "*:66: not a line of the extracted netlist: here is text"
     refuses {read_small [netlist_variant device {"X3 MID__label2xt1 X__label3xt2 cap_cmim" "X3 MID__label2xt1 X__label3xt2 5"}]} \
-        "*:10: not a device line: *"
-    refuses {read_small [netlist_variant parameter {"w=5.28u" "w=5.28y"}]} "*:10: not a device line: *"
+        "*:15: not a device line: *"
+    refuses {read_small [netlist_variant parameter {"w=5.28u" "w=5.28y"}]} "*:15: not a device line: *"
     refuses {read_small [netlist_variant three_pins {"X__label3xt1 VSS__label6xt2 sg13_lv_nmos" "X__label3xt1 sg13_lv_nmos"}]} \
-        "*:9: an sg13_lv_nmos needs four pins (drain, gate, source, bulk): X2 *"
+        "*:14: an sg13_lv_nmos needs four pins (drain, gate, source, bulk): X2 *"
     refuses {read_small [netlist_variant after {".ends bit90" ".ends bit90\nCw99 IN VSS 1f"}]} \
         "*not a line of the extracted netlist: Cw99 IN VSS 1f"
 }
@@ -152,6 +191,10 @@ check backannotate_short {
     refuses {read_small [netlist_variant short {"Rw19 " "Rw99 IN__label0xt0 OUT__label1xn0 5\nRw19 "}]} \
         "*resistors join * and *, a short"
     refuses {read_small [netlist_variant through {"Rw19 " "Rw99 net_3_015_22_7 X__label3xt2 5\nRw19 "}]} \
+        "*resistors join * and *, a short"
+    refuses {read_small [netlist_variant gates {"Rw19 " "Rw99 g1__a_1679_3622t0 g2 5\nRw19 "}]} \
+        "*resistors join g* and g*, a short"
+    refuses {read_small [netlist_variant gate_x {"Rw19 " "Rw99 g3 X__label3xt0 5\nRw19 "}]} \
         "*resistors join * and *, a short"
 }
 
@@ -258,7 +301,9 @@ check backannotate_vss_missing {
 # A scratch copy of the design file for the writer, with the values of pass 0,
 # so that the cases do not follow the committed figures.
 set pass_zero {node_pass 0 in_ff 4 out_ff 4 mid_ff 4 x_ff 4 in_out_ff 0 mid_x_ff 0 in_mid_ff 0 out_mid_ff 0
-    in_x_ff 0 out_x_ff 0 lw_in_ph 0 lw_out_ph 0 lw_mid_ph 0 lw_x_ph 0 lw_vss_ph 0
+    in_x_ff 0 out_x_ff 0 g1_ff 0 g2_ff 0 g3_ff 0 in_g1_ff 0 out_g1_ff 0 mid_g1_ff 0 x_g1_ff 0
+    in_g2_ff 0 out_g2_ff 0 mid_g2_ff 0 x_g2_ff 0 in_g3_ff 0 out_g3_ff 0 mid_g3_ff 0 x_g3_ff 0
+    g1_g2_ff 0 g1_g3_ff 0 g2_g3_ff 0 lw_in_ph 0 lw_out_ph 0 lw_mid_ph 0 lw_x_ph 0 lw_vss_ph 0
     r_in_ohm 0 r_out_ohm 0 r_mid_ohm 0 r_x_ohm 0 r_vss_ohm 0}
 
 proc design_copy {name {map {}}} {
@@ -279,6 +324,9 @@ proc design_pass {path pass} {
 
 set written {in_ff 4.116366 out_ff 3.99054 mid_ff 3.770193 x_ff 41.33194 in_out_ff 5.15155 mid_x_ff 5.01204
     in_mid_ff 0.41084 out_mid_ff 0.480592 in_x_ff 0.01413 out_x_ff 0.0881
+    g1_ff 6.39634 g2_ff 5.49111 g3_ff 35.28003 in_g1_ff 1.72002 out_g1_ff 1.770652 mid_g1_ff 0.01536
+    x_g1_ff 0.00259 in_g2_ff 0.0 out_g2_ff 0.03154 mid_g2_ff 1.758792 x_g2_ff 0.94956 in_g3_ff 0.0
+    out_g3_ff 0.0233 mid_g3_ff 0.00885 x_g3_ff 7.73864 g1_g2_ff 0.52802 g1_g3_ff 0.00353 g2_g3_ff 1.347452
     lw_in_ph 1.346984 lw_out_ph 1.456285 lw_mid_ph 5.065769 lw_x_ph 3.143028 lw_vss_ph 0.0
     r_in_ohm 5.942203 r_out_ohm 5.942662 r_mid_ohm 6.229524 r_x_ohm 4.843777 r_vss_ohm 0.571812}
 
@@ -313,7 +361,8 @@ proc tolerance_text {unit} {
 check backannotate_writer_report {
     set path [design_copy report]
     set report [::gieps::backannotate::rewrite $path $::written]
-    foreach {key pattern unit} {x_ff {4 +41.33 +\+37.33} fF out_ff {4 +3.99 +-0.01} fF
+    foreach {key pattern unit} {x_ff {4 +41.33 +\+37.33} fF out_ff {4 +3.99 +-0.01} fF x_g3_ff {0 +7.74 +\+7.74} fF
+            g1_g3_ff {0 +0.00 +\+0.00} fF
             r_in_ohm {0 +5.94 +\+5.94} ohm lw_mid_ph {0 +5.07 +\+5.07} pH} {
         set line "^$key +$pattern +[tolerance_text $unit] $unit\$"
         expect {[regexp -line $line $report]} "no line $line in\n$report"
@@ -332,7 +381,11 @@ check backannotate_tolerance_by_effect {
     }
     expect {[::gieps::backannotate::unit_of r_vss_ohm] eq "ohm"} "r_vss_ohm is not in ohm"
     expect {[::gieps::backannotate::unit_of lw_x_ph] eq "pH"} "lw_x_ph is not in pH"
-    expect {[::gieps::backannotate::unit_of in_out_ff] eq "fF"} "in_out_ff is not in fF"
+    foreach key $::gieps::backannotate::capacitances {
+        expect {[::gieps::backannotate::unit_of $key] eq "fF"} "$key is not in fF"
+    }
+    expect {[llength $::gieps::backannotate::capacitances] == 28} \
+        "[llength $::gieps::backannotate::capacitances] capacitance keys, not 7 to ground and 21 pairs"
 }
 
 # the design copy at pass 0 with some keys moved from it
@@ -355,7 +408,7 @@ proc largest_ratio {report} {
 # Changes come in steps of the 0.01 to which values are written, so "under" is the
 # last step within the tolerance and "past" the next one.
 check backannotate_tolerance_edges {
-    foreach {unit first second} {fF x_ff in_out_ff ohm r_x_ohm r_in_ohm pH lw_mid_ph lw_vss_ph} {
+    foreach {unit first second} {fF x_ff in_out_ff fF x_g3_ff g1_g2_ff ohm r_x_ohm r_in_ohm pH lw_mid_ph lw_vss_ph} {
         set tolerance [::gieps::backannotate::tolerance $unit]
         set under [expr {floor($tolerance * 100 + 1e-9) / 100}]
         set past [expr {$under + 0.01}]
@@ -375,6 +428,7 @@ check backannotate_tolerance_edges {
 check backannotate_largest_change {
     set fF [::gieps::backannotate::tolerance fF]
     foreach {moves expected} [list {in_ff 0.3 mid_ff -0.6} [expr {0.6 / $fF}] {in_ff 0.6 mid_ff -0.3} [expr {0.6 / $fF}] \
+            {g1_g2_ff 0.3 x_g3_ff 0.6} [expr {0.6 / $fF}] {g1_g2_ff 0.6 x_g3_ff 0.3} [expr {0.6 / $fF}] \
             {in_ff -0.6 r_vss_ohm 0.3} [expr {0.3 / [::gieps::backannotate::tolerance ohm]}] \
             {r_vss_ohm 0.3 lw_x_ph 1.0} [expr {1.0 / [::gieps::backannotate::tolerance pH]}]] {
         set ratio [largest_ratio [moved_report largest $moves]]
@@ -415,9 +469,8 @@ check backannotate_command_refuses_rtps3 {
     expect {[string match "*rtps3 has no layout to extract, only bit90 has*" $output]} "said $output"
 }
 
-# Today's layout, built and extracted here, against a small sum of its own: every
-# capacitor with one end on an X piece, or on a piece that resistors join to one,
-# and the other end on no RF net.
+# Today's layout, built and extracted here, against small sums of its own. The pieces of
+# a net are those named after it and every node that resistors join to one of them.
 
 # pieces named after a net, and every node that a resistor joins to one of them
 proc pieces_of {resistors net} {
@@ -445,41 +498,83 @@ proc pieces_of {resistors net} {
     return $pieces
 }
 
-proc hand_sum_x {path} {
+# resistor ends and capacitors (a b fF) of a netlist, and the pieces of each RF and gate net
+proc netlist_parts {path} {
     set resistors {}
     set capacitors {}
     foreach line [split [text_of $path] \n] {
         if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s+\S+$} $line -> a b]} {
             lappend resistors $a $b
-        } elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> a b farads]} {
-            if {![string is double -strict $farads]} {
-                error "not a plain number: $line"
-            }
-            lappend capacitors $a $b $farads
+        } elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> a b text]} {
+            lappend capacitors $a $b [expr {[::gieps::backannotate::value $text] * 1e15}]
         }
     }
     set members [dict create]
-    foreach net {IN OUT MID X} {
+    foreach net {IN OUT MID X g1 g2 g3} {
         dict set members $net [pieces_of $resistors $net]
     }
+    return [list $capacitors $members]
+}
+
+proc net_of_piece {members node} {
+    dict for {net pieces} $members {
+        if {[dict exists $pieces $node]} {
+            return $net
+        }
+    }
+    return ""
+}
+
+# every capacitor between a piece of net and a piece of other, or of none of the seven
+# nets when other is empty
+proc hand_sum {path net other} {
+    lassign [netlist_parts $path] capacitors members
     set sum 0.0
-    foreach {a b farads} $capacitors {
-        foreach {here there} [list $a $b $b $a] {
-            if {![dict exists $members X $here]} {
-                continue
-            }
-            set rf 0
-            foreach net {IN OUT MID X} {
-                if {[dict exists $members $net $there]} {
-                    set rf 1
-                }
-            }
-            if {!$rf} {
-                set sum [expr {$sum + $farads * 1e15}]
-            }
+    foreach {a b femto} $capacitors {
+        set ends [list [net_of_piece $members $a] [net_of_piece $members $b]]
+        if {[lsort $ends] eq [lsort [list $net $other]]} {
+            set sum [expr {$sum + $femto}]
         }
     }
     return $sum
+}
+
+# every capacitor of the netlist, and the parts that no key holds: between two nets that
+# are none of the seven, and between two pieces of one of them
+proc capacitance_balance {path} {
+    lassign [netlist_parts $path] capacitors members
+    set total 0.0
+    set outside 0.0
+    set within 0.0
+    foreach {a b femto} $capacitors {
+        set total [expr {$total + $femto}]
+        set first [net_of_piece $members $a]
+        set second [net_of_piece $members $b]
+        if {$first eq "" && $second eq ""} {
+            set outside [expr {$outside + $femto}]
+        } elseif {$first eq $second} {
+            set within [expr {$within + $femto}]
+        }
+    }
+    return [list $total $outside $within]
+}
+
+proc keyed_sum {figures} {
+    set sum 0.0
+    foreach key $::gieps::backannotate::capacitances {
+        set sum [expr {$sum + [dict get $figures $key]}]
+    }
+    return $sum
+}
+
+check backannotate_small_total {
+    lassign [capacitance_balance $::small_netlist] total outside within
+    near $outside 0.96 1e-9 "between other nets"
+    near $within 1.02 1e-9 "within X and within g3"
+    near [expr {[keyed_sum [read_small $::small_netlist]] + $outside + $within}] $total 1e-9 \
+        "every key with the parts left out against $total fF in all"
+    near [hand_sum $::small_netlist X ""] 33.35 1e-9 "hand sum from X to ground"
+    near [hand_sum $::small_netlist g3 X] 7.7 1e-9 "hand sum from X to g3"
 }
 
 # today's layout, built and extracted into a scratch folder; returns the netlist
@@ -504,9 +599,11 @@ check backannotate_today_x_by_hand {
     set root $::harness::root
     set path [extract_today backannotate_today]
     set figures [::gieps::backannotate::read_netlist $path bit90]
-    set hand [hand_sum_x $path]
-    expect {$hand > 1.0} "the hand sum at X is $hand fF"
-    near [dict get $figures x_ff] $hand 1e-9 "x_ff against the hand sum"
+    foreach {key other} {x_ff "" x_g3_ff g3} {
+        set hand [hand_sum $path X $other]
+        expect {$hand > 1.0} "the hand sum for $key is $hand fF"
+        near [dict get $figures $key] $hand 1e-9 "$key against the hand sum"
+    }
 
     # port route inductance as the models file gives it to the benches
     set models [text_of [file join $root build models bit90.spice]]
@@ -517,10 +614,22 @@ check backannotate_today_x_by_hand {
     }
 }
 
+# Magic's netlist of today's layout holds no capacitor between two pieces of one RF or gate
+# net, so the keys and the capacitors between the other nets make up the whole.
+check backannotate_today_total {
+    set path [extract_today backannotate_today_total]
+    lassign [capacitance_balance $path] total outside within
+    set keyed [keyed_sum [::gieps::backannotate::read_netlist $path bit90]]
+    expect {$total > 100.0} "the netlist holds $total fF in all"
+    near $within 0.0 0 "capacitance within one RF or gate net"
+    near [expr {$keyed + $outside}] $total [expr {1e-9 * $total}] \
+        "$keyed fF in the keys and $outside fF between other nets against $total fF in all"
+}
+
 # Resistance of a net by Gauss-Seidel sweeps over its node voltages, from the text of
 # the netlist alone: the port at 1 V, and at 0 V the drain and source pins on the net of
 # every sg13_lv_nmos (pins d g s b) whose drain or source lies on IN, OUT, MID or X. The
-# pieces of each net are found as in hand_sum_x, over the resistors of at most 1e12 ohm
+# pieces of each net are found as in netlist_parts, over the resistors of at most 1e12 ohm
 # that the reader keeps in its solve.
 proc iterated_resistance {path net sweeps} {
     set resistors {}

@@ -4,31 +4,44 @@ namespace eval ::refine_cases {
     variable pi [expr {acos(-1.0)}]
 }
 
+# figures per um of a switch, every capacitance at zero but cds
+proc ::refine_cases::figures {cds args} {
+    set figures [dict create ron_um 1e-6 off_cds $cds]
+    foreach name {off_cgd off_cgs off_cdb off_csb off_cgb on_cgd on_cgs on_cdb on_csb on_cgb} {
+        dict set figures $name 0.0
+    }
+    return [dict merge $figures $args]
+}
+
 # the bit of design/bit90.tcl's requirement with every parasitic but C1 at zero
 proc ::refine_cases::bare {} {
     variable pi
     set w0 [expr {2.0 * $pi * 60e9}]
     set c1 [expr {0.1869 * 30e-15}]
     set form [::gieps::bridged_t::closed_form $w0 50.0 $c1 0.05 [expr {95.5 * $pi / 180.0}]]
-    set model [dict create f0 60e9 z0 50.0 k 0.05 q 15 lp 0 coff1 $c1]
-    foreach name {coff2 coff3 cj1 cj2 cj3 lw_in lw_out lw_mid lw_x lw_vss r_in r_out r_mid r_x r_vss c_in c_out c_mid c_x
+    set model [dict create f0 60e9 z0 50.0 k 0.05 q 15 lp 0 rb 10e3 w1 30.0 w2 20.0 w3 150.0 \
+        fig1 [figures 0.1869e-15] fig2 [figures 0.0] fig3 [figures 0.0]]
+    foreach name {lw_in lw_out lw_mid lw_x lw_vss r_in r_out r_mid r_x r_vss c_in c_out c_mid c_x
             c_in_out c_mid_x c_in_mid c_out_mid c_in_x c_out_x} {
         dict set model $name 0.0
-    }
-    foreach name {ron1 ron2 ron3} {
-        dict set model $name 1.0
     }
     return [list [dict merge $model $form] $form]
 }
 
-# the bare bit with the parasitics of a drawn cell, unequal at IN and OUT
+# the bare bit with the parasitics of a drawn cell, unequal at IN and OUT and across the gates
 proc ::refine_cases::drawn {} {
     lassign [bare] model
-    foreach {name value} {coff2 3.7e-15 coff3 28e-15 cj1 8.3e-15 cj2 5.5e-15 cj3 41e-15
-            lw_in 1.4e-12 lw_out 1.45e-12 lw_mid 4.8e-12 lw_x 3.2e-12 lw_vss 0.5e-12
+    set figures [figures 0.0003e-15 off_cgd 0.48e-15 off_cgs 0.47e-15 off_cdb 0.225e-15 off_csb 0.23e-15 \
+        off_cgb 0.062e-15 on_cgd 0.73e-15 on_cgs 0.72e-15 on_cdb 0.25e-15 on_csb 0.255e-15 on_cgb 0.003e-15 \
+        ron_um 658.0]
+    foreach switch {1 2 3} {
+        dict set model fig$switch $figures
+    }
+    foreach {name value} {lw_in 1.4e-12 lw_out 1.45e-12 lw_mid 4.8e-12 lw_x 3.2e-12 lw_vss 0.5e-12
             c_in 2.1e-15 c_out 2.2e-15 c_mid 1.8e-15 c_x 20e-15 c_in_out 5.2e-15 c_mid_x 5.2e-15
             c_in_mid 0.46e-15 c_out_mid 0.48e-15 c_in_x 0.02e-15 c_out_x 0.09e-15
-            ron1 22.0 ron2 33.0 ron3 4.4 r_in 5.9 r_out 6.0 r_mid 6.2 r_x 4.8 r_vss 0.3} {
+            c_g1 6.3e-15 c_g2 5.4e-15 c_g3 35e-15 c_x_g3 7.8e-15 c_in_g1 1.7e-15 c_out_g1 1.8e-15 c_mid_g2 1.8e-15
+            r_in 5.9 r_out 6.0 r_mid 6.2 r_x 4.8 r_vss 0.3} {
         dict set model $name $value
     }
     dict set model c2 40e-15
@@ -81,8 +94,8 @@ check refine_target_out_of_reach {
 
 check refine_model_missing_value {
     set model [::refine_cases::drawn]
-    dict unset model c_mid_x
-    refuses {::gieps::refine::states $model 60e9 0} "*c_mid_x*"
+    dict unset model c_mid
+    refuses {::gieps::refine::states $model 60e9 0} "*c_mid*"
 }
 
 check refine_negative_capacitance {

@@ -92,15 +92,25 @@ check sizes_c3_form_unknown {
 }
 
 # one MIM down to the generator's 2 um side, then two in series of twice the value, then none
+# can be drawn; M3 widens in 2 um steps, at most 60, until the sizer refuses
 check sizes_c3_pair_under_one {
     set design [::sizes_first_layout $design]
-    foreach {width mims} {215 1 220 2} {
-        dict set design w3_um $width
-        set sizes [::gieps::bit90::size $design $kit $limits_file]
-        expect {[dict get $sizes c3_mims] == $mims} "with M3 at $width um C3 has [dict get $sizes c3_mims] MIMs, expected $mims"
+    set seen {}
+    for {set step 0} {$step < 60} {incr step} {
+        dict set design w3_um [expr {150 + 2 * $step}]
+        if {[catch {::gieps::bit90::size $design $kit $limits_file} sizes]} {
+            lappend seen refused
+            set refusal $sizes
+            break
+        }
+        set mims [dict get $sizes c3_mims]
+        if {[lindex $seen end] ne $mims} {
+            lappend seen $mims
+        }
         set each [::gieps::mapping::mim_value [dict get $sizes c3_mim_w_um] $kit]
-        relative [expr {$each / $mims}] [dict get $sizes c3_mim_ff] 0.05 "C3 from its MIMs with M3 at $width um"
+        relative [expr {$each / $mims}] [dict get $sizes c3_mim_ff] 0.05 "C3 from its MIMs with M3 at [dict get $design w3_um] um"
     }
-    dict set design w3_um 225
-    refuses {::gieps::bit90::size $design $kit $limits_file} "C3 MIM = * needs two MIMs of * um in series, under the generator*"
+    expect {$seen eq {1 2 refused}} "C3 went through $seen as M3 widened"
+    expect {[string match "C3 MIM = * needs two MIMs of * um in series, under the generator*" $refusal]} \
+        "the sizer refused with: $refusal"
 }
