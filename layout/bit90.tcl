@@ -44,6 +44,8 @@ set bus_height 1.0
 # the MID and OUT buses run side by side; 1.2 um apart they couple about as little as IN and MID
 set bus_gap 1.2
 set tower_side 2.0
+# a port's landing is tall enough for two rows of TopVia1
+set landing_height 2.1
 set vss_height 2.4
 set tm1_space 1.64
 set tm2_space 2.0
@@ -92,6 +94,14 @@ proc via_stack {area low high} {
     for {set level $low} {$level < $high} {incr level} {
         paint_box via$level [grown $area [expr {-[dict get $inset $level]}]]
     }
+}
+
+# a port's landing: Metal2 and Metal3 over m2_area, Metal3 to Metal5 over low, and Metal5 to
+# TopMetal2 over high
+proc landing_stack {m2_area low high} {
+    via_stack $m2_area 2 3
+    via_stack $low 3 5
+    via_stack $high 5 7
 }
 
 # interval list minus the gaps, each gap given as {centre half}
@@ -193,18 +203,31 @@ proc finger_width {total count} {
     return $width
 }
 
+# length of a Via1 area that holds count cuts of 0.19 um at 0.22 um spacing, with 5 nm to spare
+proc via1_span {count} {
+    return [expr {0.41 * $count - 0.205}]
+}
+
 # half the height of a row, from its centre line to the rung's
 proc row_half {wf} {
     global gate_contact_y gate_ring_width ring_space tap_width
     return [expr {$wf / 2.0 + $gate_contact_y + $gate_ring_width / 2.0 + $ring_space + $tap_width / 2.0}]
 }
 
+# outer width of a switch's tap ring
+proc switch_width {total count rows length} {
+    global contact_offset tap_width gate_ring_x gate_ring_width ring_space
+    set fingers [expr {$count / $rows}]
+    set clearance [expr {$gate_ring_width / 2.0 + $ring_space + $tap_width / 2.0}]
+    return [expr {$fingers * ($length + 2 * $contact_offset) + 2 * ($gate_ring_x + $clearance) + $tap_width}]
+}
+
 # switch in a ptap ladder, ring corner at x0 y0
 # Rows sit one to a bay and alternate in mirror, so the bus over a rung takes the stripes of both
-# rows beside it. Via1 and Metal2 cover only the half of a contact that faces its bus, which keeps
+# rows beside it. Via1 and Metal2 cover about the half of a contact that faces its bus, which keeps
 # drain and source Metal2 from running side by side; the generator's own vias stay off, as they
-# left Metal2 islands under M2.d.
-proc draw_switch {name total count rows length x0 y0} {
+# left Metal2 islands under M2.d. long_side picks the stripes that take a third Via1 cut.
+proc draw_switch {name total count rows length x0 y0 long_side} {
     global contact_offset tap_width bus_height ring_space gate_ring_x gate_contact_y gate_ring_width
     set finger_pitch [expr {$length + 2 * $contact_offset}]
     set wf [finger_width $total $count]
@@ -215,8 +238,7 @@ proc draw_switch {name total count rows length x0 y0} {
     if {$wf < 0.43} {
         error "$name: a finger of $wf um leaves no room for Via1"
     }
-    set clearance [expr {$gate_ring_width / 2.0 + $ring_space + $tap_width / 2.0}]
-    set ring_x [expr {$fingers * $finger_pitch / 2.0 + $gate_ring_x + $clearance}]
+    set ring_x [expr {([switch_width $total $count $rows $length] - $tap_width) / 2.0}]
     set half_row [row_half $wf]
     set left [expr {$x0 + $tap_width / 2.0}]
     set cx [expr {$left + $ring_x}]
@@ -261,25 +283,53 @@ proc draw_switch {name total count rows length x0 y0} {
     }
 
     # stripes
+    # Where the finger is long enough, some stripes take a third Via1 cut that reaches past the
+    # row's centre, and their neighbours start further out so that the two Metal2 stripes only
+    # meet end to end. With halves, even stripes are long left of the middle and odd ones right
+    # of it; otherwise every even stripe but the last is long. The last stripe of each side, the
+    # one farthest from its tower, stays short so that no route grows.
     set contact_half [expr {($wf - 0.14) / 2.0}]
-    set stagger [expr {min(0.10, $contact_half - 0.245)}]
+    set outer [expr {$contact_half - 0.045}]
+    set long_start [expr {$outer - [via1_span 3]}]
+    set has_long [expr {2.0 * $outer - 0.1 >= [via1_span 3] + [via1_span 2] - 1e-9}]
+    if {$has_long} {
+        set short_start [expr {0.1 - $long_start}]
+    } else {
+        set short_start [expr {min(0.10, $contact_half - 0.245)}]
+    }
+    set last_even [expr {$fingers - $fingers % 2}]
+    if {$long_side eq "halves"} {
+        set split [expr {2 * round(($fingers + 1) / 4.0)}]
+        set odd_from $split
+    } else {
+        set split $last_even
+        set odd_from [expr {$fingers + 1}]
+    }
     set even {}
     set odd {}
+    set long_x {}
+    set down_top [lindex $rows_y end]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set x [expr {$cx + ($stripe - $fingers / 2.0) * $finger_pitch}]
         if {$stripe % 2 == 0} {lappend even $x} else {lappend odd $x}
+        set start $short_start
+        if {$has_long && ($stripe % 2 == 0 ? $stripe < $split : $stripe >= $odd_from)} {
+            set start $long_start
+            lappend long_x $x
+        }
         for {set row 0} {$row < $rows} {incr row} {
             set y [lindex $rows_y $row]
             if {($stripe % 2 == 0) == ($row % 2 == 0)} {
                 set bus_y [lindex [centre [lindex $buses [expr {$row + 1}]]] 1]
-                paint_rect via1 [expr {$x - 0.10}] [expr {$y + $stagger}] \
-                    [expr {$x + 0.10}] [expr {$y + $contact_half - 0.045}]
-                paint_rect m2 [expr {$x - 0.14}] [expr {$y + $stagger - 0.05}] [expr {$x + 0.14}] $bus_y
+                paint_rect via1 [expr {$x - 0.10}] [expr {$y + $start}] [expr {$x + 0.10}] [expr {$y + $outer}]
+                paint_rect m2 [expr {$x - 0.14}] [expr {$y + $start - 0.05}] [expr {$x + 0.14}] $bus_y
             } else {
                 set bus_y [lindex [centre [lindex $buses $row]] 1]
-                paint_rect via1 [expr {$x - 0.10}] [expr {$y - $contact_half + 0.045}] \
-                    [expr {$x + 0.10}] [expr {$y - $stagger}]
-                paint_rect m2 [expr {$x - 0.14}] $bus_y [expr {$x + 0.14}] [expr {$y - $stagger + 0.05}]
+                paint_rect via1 [expr {$x - 0.10}] [expr {$y - $outer}] [expr {$x + 0.10}] [expr {$y - $start}]
+                paint_rect m2 [expr {$x - 0.14}] $bus_y [expr {$x + 0.14}] [expr {$y - $start + 0.05}]
+                if {$row == $rows - 1} {
+                    set down_top [expr {max($down_top, $y - $start + 0.05)}]
+                }
             }
         }
     }
@@ -302,7 +352,8 @@ proc draw_switch {name total count rows length x0 y0} {
     return [dict create ring $ring centre [list $cx [lindex [centre $ring] 1]] \
         gate [list [expr {$join_x + 0.15}] $middle_y] buses $buses straps $straps \
         top_bus [lindex $buses end] bottom_bus [lindex $buses 0] even $even odd $odd \
-        reach [expr {$half_row - $stagger}] rows $rows fingers $fingers width $wf]
+        reach [expr {$half_row - $short_start}] long_reach [expr {$half_row - $long_start}] \
+        long_x $long_x down_top $down_top rows $rows fingers $fingers width $wf]
 }
 
 # inverter device in its own tap ring, gate centre at x y; the gate leaves through the top and
@@ -369,18 +420,42 @@ proc longest {args} {
 # one stripe, from its bus to its via
 proc stripe_leg {device x bus} {
     set y [lindex [centre $bus] 1]
-    return [leg [list $x $y] [list $x [expr {$y + [dict get $device reach]}]] 0.28 Metal2]
+    set reach [dict get $device reach]
+    if {$x in [dict get $device long_x]} {
+        set reach [dict get $device long_reach]
+    }
+    return [leg [list $x $y] [list $x [expr {$y + $reach}]] 0.28 Metal2]
+}
+
+# legs along a bus from one x to another, each piece {x0 x1 width layer} named by the top metal
+# of the stack over it; the pieces must cover the way
+proc along {from to pieces} {
+    set low [expr {min($from, $to)}]
+    set high [expr {max($from, $to)}]
+    set legs {}
+    set covered 0.0
+    foreach piece $pieces {
+        lassign $piece x0 x1 width layer
+        set a [expr {max($low, $x0)}]
+        set b [expr {min($high, $x1)}]
+        if {$b > $a} {
+            lappend legs [list [expr {$b - $a}] $width $layer]
+            set covered [expr {$covered + $b - $a}]
+        }
+    }
+    if {abs($covered - ($high - $low)) > 1e-6} {
+        error "the bus pieces cover [format %.3f $covered] of the [format %.3f [expr {$high - $low}]] um from $from to $to"
+    }
+    return $legs
 }
 
 # port strap to its tower, then along the device bus to the farthest stripe
-proc bus_route {port tower device side bus} {
-    global tower_side bus_height
+proc bus_route {port tower device side bus strap_width pieces} {
     set start [centre $port]
     set top [centre $tower]
     set far [far_stripe [dict get $device $side] [lindex $top 0]]
-    set y [lindex [centre $bus] 1]
-    return [list [leg $start $top $tower_side TopMetal2] \
-        [leg [list [lindex $top 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $device $far $bus]]
+    return [list [leg $start $top $strap_width TopMetal2] {*}[along [lindex $top 0] $far $pieces] \
+        [stripe_leg $device $far $bus]]
 }
 
 proc far_stripe {xs from_x} {
@@ -413,7 +488,7 @@ proc square {x y half} {
 
 proc main {} {
     global gds_path wires_path block bus_height bus_gap tower_side vss_height tm1_space tm2_space \
-        tap_width contact_offset m5_space mim_space via2_side
+        tap_width contact_offset m5_space mim_space via2_side landing_height
 
     file delete -force $gds_path
     drc off
@@ -466,9 +541,9 @@ proc main {} {
 
     # M3 and M2 stacked on the VSS bar, sharing the X bus; M1 is placed once the column is drawn
     set m3 [draw_switch XM3 [size m3_w_um] [size m3_ng] [size m3_rows] [size m3_l_um] $switch_left \
-        [expr {$vss_height - $tap_width}]]
+        [expr {$vss_height - $tap_width}] even]
     set m2 [draw_switch XM2 [size m2_w_um] [size m2_ng] [size m2_rows] [size m2_l_um] $switch_left \
-        [expr {[lindex [dict get $m3 ring] 3] - $tap_width}]]
+        [expr {[lindex [dict get $m3 ring] 3] - $tap_width}] even]
     set x_low [lindex [dict get $m3 buses] 1]
     set x_bus [dict get $m3 top_bus]
     set mid_bus [dict get $m2 top_bus]
@@ -546,8 +621,8 @@ proc main {} {
     paint_box m7 $mid_patch
 
     # X on Metal5: a strip from the left edge, the bottom plates, a spine up the column's right
-    # edge to a tab on the X bus, and a tower on XM3's lowest X bus; the strip passes over the
-    # series C3's VSS plate
+    # edge to a tab on the X bus, and a landing along XM3's lowest X bus; the strip passes over
+    # the series C3's VSS plate
     set port_y $x_y
     if {$vss_plate ne {}} {
         set port_y [expr {max($x_y, [clear_of [expr {[lindex $vss_plate 3] + $m5_space + $tower_side / 2.0}]])}]
@@ -559,7 +634,14 @@ proc main {} {
     }
     set x_tower [list $tower_left [expr {$x_y - $tower_side / 2.0}] [expr {$tower_left + $tower_side}] \
         [expr {$x_y + $tower_side / 2.0}]]
-    via_stack $x_tower 3 5
+    # The landing stops 1 um short of the VSS strap on Metal4; at 0.21 um the two added 0.5 fF
+    # from X to VSS.
+    set x_reach [lindex $x_low 2]
+    if {[dict get $m3 straps] ne {}} {
+        set x_reach [expr {[lindex [dict get $m3 straps] 1 0] - 1.0}]
+    }
+    set x_landing [list [lindex $x_low 0] [lindex $x_tower 1] [expr {max($x_reach, [lindex $x_tower 2])}] [lindex $x_tower 3]]
+    via_stack $x_landing 3 5
     set x_strips {}
     if {$port_y == $x_y} {
         lappend x_strips [list 0 [lindex $x_tower 1] [lindex $x_tower 2] [lindex $x_tower 3]]
@@ -583,19 +665,24 @@ proc main {} {
     paint_rect m5 [expr {$x_right - 1.0}] $spine_bottom $x_right $spine_top
     set x_port [list 0 [expr {$port_y - $tower_side / 2.0}] $margin [expr {$port_y + $tower_side / 2.0}]]
 
-    # MID: C2's top plate over TopMetal2 to a tower on the MID bus, beside C3's TopMetal2 where the
-    # bus is too low to pass over it
-    set mid_y0 [expr {[lindex $mid_bus 3] - $tower_side}]
+    # MID: C2's top plate over TopMetal2 to a landing that hangs from the MID bus, its tower end
+    # beside C3's TopMetal2 where the bus is too low to pass over it
+    set mid_y0 [expr {[lindex $mid_bus 3] - $landing_height}]
     set mid_x $tower_left
     set over [expr {$low_tm2 eq {} || $mid_y0 >= [lindex $low_tm2 3] + $tm2_space}]
     if {!$over} {
         set mid_x [expr {max($tower_left, [clear_of [expr {[lindex $low_tm2 2] + $tm2_space}]])}]
     }
     set mid_tower [list $mid_x $mid_y0 [expr {$mid_x + $tower_side}] [lindex $mid_bus 3]]
-    if {$mid_y0 - [lindex $x_tower 3] < 0.21 && $mid_x < [lindex $x_tower 2]} {
-        error "the MID tower comes within 0.21 um of the X tower"
+    set mid_landing [list $mid_x $mid_y0 [expr {max([lindex $mid_bus 2], [lindex $mid_tower 2])}] [lindex $mid_bus 3]]
+    if {$mid_y0 - [lindex $x_landing 3] < 0.21 && $mid_x < [lindex $x_landing 2]} {
+        error "the MID landing comes within 0.21 um of the X landing"
     }
-    via_stack $mid_tower 3 7
+    # Metal2 stays 0.21 um above the X stripes of XM2, and the metals under TopMetal1 start with
+    # the bus, so that each via array is one rectangle
+    set mid_low [lreplace $mid_landing 0 0 [expr {min($mid_x, [lindex $mid_bus 0])}]]
+    landing_stack [lreplace $mid_low 1 1 [expr {max($mid_y0, [dict get $m2 down_top] + 0.21)}]] $mid_low $mid_landing
+
     set lane [expr {[lindex $mid_patch 2] - $tower_side}]
     if {$over} {
         set legs [list [list $lane [expr {min($via_bottom, $mid_y0)}] [lindex $mid_patch 2] \
@@ -611,15 +698,51 @@ proc main {} {
         paint_box m7 $area
         set column_top [expr {max($column_top, [lindex $area 3])}]
     }
+    # TopMetal1 and TopMetal2 reach further down over XM2 for a second row of TopVia2 (two cuts at
+    # 1.06 um spacing), where C3's TopMetal2 leaves room
+    set deep [expr {[lindex $mid_landing 3] - (2 * $via2_side + 0.06)}]
+    if {$low_tm2 ne {} && [lindex $low_tm2 2] + $tm2_space > $mid_x} {
+        set deep [expr {max($deep, [clear_of [expr {[lindex $low_tm2 3] + $tm2_space}]])}]
+    }
+    if {$deep < $mid_y0} {
+        via_stack [list $mid_x $deep [lindex $mid_landing 2] $mid_y0] 6 7
+        foreach area $legs {
+            lassign $area - bottom right top
+            if {$right < $mid_x && $mid_x - $right < $tm2_space && $bottom < $mid_y0 && $top > $deep} {
+                paint_rect m7 $right [expr {max($deep, $bottom)}] $mid_x [expr {min($mid_y0, $top)}]
+            }
+        }
+    }
     set mid_y [expr {min(max($c2_y, $via_bottom + 1.0), [lindex $mid_patch 3] - 1.0)}]
     set mid_port [list 0 [expr {$mid_y - 1.0}] [lindex $mid_patch 0] [expr {$mid_y + 1.0}]]
 
-    # M1 above the MID bus, and high enough that IN's TopMetal2 passes over the column's
+    # M1 above the MID bus, high enough that OUT's landing hangs 2 um clear of MID's TopMetal2 and
+    # that IN's strap passes 2 um over the column. Where the column's TopMetal2 stands higher than
+    # OUT's, OUT's TopMetal1 and TopMetal2 start 2 um right of it, or M1 rises if too little of
+    # the bus would be left.
     set m1_finger [finger_width [size m1_w_um] [size m1_ng]]
     set m1_rise [expr {$tap_width / 2.0 + 2 * [size m1_rows] * [row_half $m1_finger] - $bus_height / 2.0}]
+    if {$m1_rise - $tap_width / 2.0 - $bus_height / 2.0 < $tm2_space} {
+        error "XM1's fingers of $m1_finger um bring the IN and OUT landings within $tm2_space um"
+    }
+    set out_drop [expr {$landing_height - $tap_width / 2.0 - $bus_height / 2.0}]
+    set out_right [expr {$switch_left + [switch_width [size m1_w_um] [size m1_ng] [size m1_rows] [size m1_l_um]] - 0.4}]
     set m1_y0 [expr {max([lindex [dict get $m2 ring] 3] + $bus_height + $bus_gap - $tap_width,
+        [clear_of [expr {[lindex $mid_landing 3] + $tm2_space + $out_drop}]],
         [clear_of [expr {$column_top + $tm2_space - $m1_rise}]])}]
-    set m1 [draw_switch XM1 [size m1_w_um] [size m1_ng] [size m1_rows] [size m1_l_um] $switch_left $m1_y0]
+    set out_tm_left $tower_left
+    if {$m1_y0 - $out_drop < $column_top + $tm2_space} {
+        set column_right 0.0
+        foreach area [concat [list $mid_patch] $legs] {
+            set column_right [expr {max($column_right, [lindex $area 2])}]
+        }
+        set out_tm_left [expr {max($tower_left, [clear_of [expr {$column_right + $tm2_space}]])}]
+        if {$out_right - $out_tm_left < 2 * $tower_side} {
+            set m1_y0 [clear_of [expr {$column_top + $tm2_space + $out_drop}]]
+            set out_tm_left $tower_left
+        }
+    }
+    set m1 [draw_switch XM1 [size m1_w_um] [size m1_ng] [size m1_rows] [size m1_l_um] $switch_left $m1_y0 halves]
     set out_bus [dict get $m1 bottom_bus]
     set in_bus [dict get $m1 top_bus]
 
@@ -636,19 +759,20 @@ proc main {} {
     set vss_bar [list 0 0 $cell_width $vss_height]
     via_stack $vss_bar 1 5
 
-    # IN and OUT: towers on the two ends of XM1, straps to the edges
-    set in_tower [list $tower_left [lindex $in_bus 1] [expr {$tower_left + $tower_side}] \
-        [expr {[lindex $in_bus 1] + $tower_side}]]
-    via_stack $in_tower 3 7
-    set in_port [list 0 [lindex $in_tower 1] [lindex $in_tower 0] [lindex $in_tower 3]]
-    set out_right [expr {max([lindex $out_bus 2],
-        max([lindex $in_tower 2], [lindex $mid_tower 2]) + $tm2_space + $tower_side)}]
-    set out_tower [list [expr {$out_right - $tower_side}] [lindex $out_bus 1] \
-        $out_right [expr {[lindex $out_bus 1] + $tower_side}]]
-    paint_rect m2 [lindex $out_bus 0] [lindex $out_bus 1] $out_right [lindex $out_bus 3]
-    paint_rect m3 [lindex $out_bus 0] [lindex $out_bus 1] $out_right [lindex $out_bus 3]
-    via_stack $out_tower 3 7
-    set out_port [list $out_right [lindex $out_tower 1] $cell_width [lindex $out_tower 3]]
+    # IN and OUT: a landing over the whole of each XM1 bus, IN's rising from its bus and OUT's
+    # hanging from its own, and a TopMetal2 strap from each to its edge
+    set in_landing [list $tower_left [lindex $in_bus 1] [lindex $in_bus 2] [expr {[lindex $in_bus 1] + $landing_height}]]
+    set in_low [lreplace $in_landing 0 0 [lindex $in_bus 0]]
+    landing_stack $in_low $in_low $in_landing
+    set in_tower [list $tower_left [lindex $in_landing 1] [expr {$tower_left + $tower_side}] [lindex $in_landing 3]]
+    set in_port [list 0 [lindex $in_landing 1] $tower_left [lindex $in_landing 3]]
+    paint_box m7 $in_port
+    set out_landing [list $out_tm_left [expr {[lindex $out_bus 3] - $landing_height}] $out_right [lindex $out_bus 3]]
+    set out_low [lreplace $out_landing 0 0 [lindex $out_bus 0]]
+    landing_stack $out_low $out_low $out_landing
+    set out_tower [list [expr {$out_right - $tower_side}] [lindex $out_landing 1] $out_right [lindex $out_landing 3]]
+    set out_port [list $out_right [lindex $out_landing 1] $cell_width [lindex $out_landing 3]]
+    paint_box m7 $out_port
 
     # control inverter above C2
     set inverter_y [expr {[lindex $c2_plate 3] + 1.8}]
@@ -661,7 +785,7 @@ proc main {} {
 
     # bias resistors above XM1 and the inverter, D ends over the inverter and G ends to the right
     # Keep them 1.2 um apart so that their pSD and EXTBlock stay 0.31 um clear of each other.
-    set band_bottom [expr {max([lindex $in_tower 3] + 0.3, $d_y + 1.0)}]
+    set band_bottom [expr {max([lindex $in_landing 3] + 0.3, $d_y + 1.0)}]
     set resistor_x [expr {$margin + 2.2 + $resistor_span / 2.0}]
     set ends {}
     foreach index {1 2 3} {
@@ -729,9 +853,14 @@ proc main {} {
     # route from each port label to the farthest terminal of its net
     set routes [dict create]
 
-    dict set routes IN [bus_route $in_port $in_tower $m1 even $in_bus]
-    dict set routes OUT [bus_route $out_port $out_tower $m1 odd $out_bus]
-    dict set routes MID [bus_route $mid_port $mid_tower $m2 even $mid_bus]
+    foreach net {IN OUT MID} port [list $in_port $out_port $mid_port] tower [list $in_tower $out_tower $mid_tower] \
+            device [list $m1 $m1 $m2] side {even odd even} bus [list $in_bus $out_bus $mid_bus] \
+            low [list $in_low $out_low $mid_low] high [list $in_landing $out_landing $mid_landing] \
+            strap [list $landing_height $landing_height $tower_side] {
+        set pieces [list [list [lindex $low 0] [lindex $high 0] $landing_height Metal5] \
+            [list [lindex $high 0] [lindex $high 2] $landing_height TopMetal2]]
+        dict set routes $net [bus_route $port $tower $device $side $bus $strap $pieces]
+    }
 
     # X reaches XM3's lowest bus at its tower, every higher X bus up the strap, and XM2's stripes
     # on the top one
@@ -743,7 +872,7 @@ proc main {} {
     for {set rung 1} {$rung < [llength $buses]} {incr rung 2} {
         lappend targets [list $m3 even [lindex $buses $rung]]
     }
-    lappend targets [list $m2 odd $x_bus]
+    lappend targets [list $m2 odd [lindex [dict get $m2 buses] 0]]
     foreach target $targets {
         lassign $target device side bus
         set y [lindex [centre $bus] 1]
@@ -752,7 +881,13 @@ proc main {} {
         if {$y != [lindex $tower 1]} {
             lappend legs [leg $tower [list [lindex $tower 0] $y] $tower_side Metal4]
         }
-        lappend legs [leg [list [lindex $tower 0] $y] [list $far $y] $bus_height Metal3] [stripe_leg $device $far $bus]
+        set pieces [list [list [lindex $bus 0] [lindex $bus 2] $bus_height Metal3]]
+        if {abs($y - $x_y) < 1e-6} {
+            set pieces [list [list [lindex $x_landing 0] [lindex $x_landing 2] $tower_side Metal5] \
+                [list [lindex $bus 0] [lindex $x_landing 0] $bus_height Metal3] \
+                [list [lindex $x_landing 2] [lindex $bus 2] $bus_height Metal3]]
+        }
+        lappend legs {*}[along [lindex $tower 0] $far $pieces] [stripe_leg $device $far $bus]
         lappend candidates $legs
     }
     dict set routes X [longest {*}$candidates]

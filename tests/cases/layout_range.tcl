@@ -133,3 +133,37 @@ check layout_range_c3_count_garbled {
     dict set sizes c3_mims 3
     refuses {draw_layout c3_count_garbled $sizes} "*c3_mims = 3 is not 0, 1 or 2"
 }
+
+# IN's landing rises from its bus and OUT's hangs from its own, so XM1's row keeps them 2 um apart
+# only with fingers of 1.66 um or more
+check layout_range_m1_landings_apart {
+    set sizes [range_sizes today]
+    dict set sizes m1_w_um 25.5
+    expect_drawn [draw_layout m1_fingers_wide $sizes]
+    dict set sizes m1_w_um 24
+    refuses {draw_layout m1_fingers_narrow $sizes} "*XM1's fingers of 1.6 um bring the IN and OUT landings within 2.0 um"
+}
+
+# Inner routes of each net, summed from the route file, against those of the layout before the
+# port landings (towers on the bus ends) for today's sizes; the landings must not lengthen them.
+check layout_range_inner_routes_not_longer {
+    set folder [draw_layout inner_today [range_sizes today]]
+    set channel [open [file join $folder build layout bit90.wires] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set lengths [dict create]
+    foreach line $lines {
+        lassign $line net role length
+        if {$role eq "inner"} {
+            if {![dict exists $lengths $net]} {
+                dict set lengths $net 0.0
+            }
+            dict set lengths $net [expr {[dict get $lengths $net] + $length}]
+        }
+    }
+    foreach {net before} {IN 8.32 OUT 8.32 MID 6.28 X 20.10 VSS 16.11} {
+        expect {[dict exists $lengths $net]} "$net has no inner route"
+        expect {[dict get $lengths $net] <= $before + 0.005} \
+            "$net's inner route is [format %.2f [dict get $lengths $net]] um, longer than the $before um before"
+    }
+}
