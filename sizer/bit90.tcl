@@ -126,15 +126,9 @@ proc ::gieps::bit90::size {design kit limits} {
 
     # lossy figures of each corner, with the drawn MIMs and widths
     set predicted [dict create]
-    foreach {corner suffix scale} $::gieps::bit90::corners {
-        set lossy [model $design $kit $corner $widths $annotated]
-        foreach name {l1 l2} {
-            dict set lossy $name [dict get $refined $name]
-        }
-        foreach name {c2 c3} {
-            dict set lossy $name [expr {[dict get $drawn $name] * $scale}]
-        }
-        dict for {name value} [::gieps::refine::figures $lossy] {
+    dict for {corner figures} [corner_figures $design $kit $widths $annotated \
+            [dict get $refined l1] [dict get $refined l2] [dict get $drawn c2] [dict get $drawn c3]] {
+        dict for {name value} $figures {
             dict set predicted model_${corner}_$name [format %.3f $value]
         }
     }
@@ -189,4 +183,38 @@ proc ::gieps::bit90::model {design kit corner widths annotated} {
         }
     }
     return $model
+}
+
+# figures of the lossy model at every corner for drawn values (H, F, um)
+proc ::gieps::bit90::corner_figures {design kit widths annotated l1 l2 c2 c3} {
+    set result [dict create]
+    foreach {corner suffix scale} $::gieps::bit90::corners {
+        set lossy [model $design $kit $corner $widths $annotated]
+        dict set lossy l1 $l1
+        dict set lossy l2 $l2
+        dict set lossy c2 [expr {$c2 * $scale}]
+        dict set lossy c3 [expr {$c3 * $scale}]
+        dict set result $corner [::gieps::refine::figures $lossy]
+    }
+    return $result
+}
+
+# the same figures for a committed sizes file, with the design's extraction pass
+proc ::gieps::bit90::sizes_figures {design kit sizes} {
+    set annotated [dict create]
+    foreach name $::gieps::bit90::annotated {
+        dict set annotated $name [::gieps::inputs::number $design $name min 0]
+    }
+    set widths [dict create]
+    foreach name {m1_w_um m2_w_um m3_w_um} {
+        dict set widths $name [dict get $sizes $name]
+    }
+    set c3 0.0
+    if {[dict get $sizes c3_mims] > 0} {
+        set c3 [expr {[::gieps::mapping::mim_value [dict get $sizes c3_mim_w_um] $kit] * 1e-15 / [dict get $sizes c3_mims]}]
+    }
+    set design [dict merge $design [dict create k [dict get $sizes k] q [dict get $sizes q] lp_ph [dict get $sizes lp_ph]]]
+    return [corner_figures $design $kit $widths $annotated [expr {[dict get $sizes l1_ph] * 1e-12}] \
+        [expr {[dict get $sizes l2_ph] * 1e-12}] \
+        [expr {[::gieps::mapping::mim_value [dict get $sizes c2_mim_w_um] $kit] * 1e-15}] $c3]
 }
