@@ -63,3 +63,13 @@ test:
 
 clean:
 	rm -rf build
+
+# design study of bit90: the lossy model's grid, then its best points and the neighbourhood of the
+# chosen one on the extracted netlist; takes about 15 minutes on 7 cores
+.PHONY: study
+study:
+	mkdir -p build/study
+	tclsh study/bit90.tcl model study/model.txt 7
+	tclsh study/bit90.tcl top study/model.txt 12 > build/study/points.txt
+	grep -v '^#' study/neighbourhood.txt >> build/study/points.txt
+	tclsh study/bit90.tcl extract build/study/points.txt study/extracted.txt 7

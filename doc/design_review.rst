@@ -26,12 +26,12 @@ First review
      - high
      - M1's junctions on IN and OUT are in no term of the closed form, and cost several dB of return loss in the reference state.
      - A joint refinement on a nodal model that holds every parasitic.
-     - Not covered yet. The refinement is part of closing bit90, and the rows that it must win are listed in ``signoff/pending``.
+     - The joint refinement (``refine_drawn_converges`` with M1's junctions at both ports and unequal wiring, S11 under -40 dB in both states of the lossless model) and the return-loss rows of the sign-off after extraction, met at every corner (13.7 dB or more).
    * - R3
      - high
      - Return loss at ss_hot decides bit90's sizes, and widening M3 to win phase pushes the gate leakage over 100 nA.
      - W1 chosen from ss_hot return loss with a 4 fF wiring allowance per port, W3 capped by the measured gate leakage, a minimum inverter, and a design study.
-     - The sizer stops when the on width of either state times the measured leakage per um passes the leakage row (``inputs_leakage_over_row``). The sign-off rows after extraction are run, and the unmet ones are listed. The design study is not done yet.
+     - The sizer stops when the on width of either state times the measured leakage per um passes the leakage row (``inputs_leakage_over_row``). The design study of ``make study`` chose W1, W2, W3, the port coils, k and the target on the extracted netlist, and the return-loss rows are met at ss_hot with 3.7 dB to spare. The leakage row has no bench yet.
    * - R4
      - high
      - The rms budget of rtps3 left out the coupler.
@@ -126,7 +126,7 @@ The plan as changed for S1 to S4 was reviewed by a reader who had only the requi
      - high
      - A wire between two devices carries the lagging state's shunt current but no coil current. With 15 pH on the X wire between C2 and M3, an ideal bench gave 97.3 deg at 60 GHz, and the same 15 pH placed at the X port gave 83.0 deg, so a port model can move the phase the wrong way by up to 14 deg.
      - The layout writes each segment as a port segment (from the port to the first device) or an inner one. Only port segments are placed at the ports, and the inner ones are reported in ``build/models/bit90.spice`` and listed as not modelled.
-     - ``wiring_roles_apart``. The inner wires are not modelled, which the reasons in ``signoff/pending`` state.
+     - ``wiring_roles_apart``. The inner wires are in no bench and not compensated. ``study/inner.tcl`` inserts them into the extracted netlist, and ``inner_phase_within_1_deg`` and ``inner_lumped_phase_within_1_deg`` record what they move (``doc/design.rst``, Route inductance inside the cell).
    * - C2
      - not recorded
      - Magic's resistance extraction can leave short wide nets lumped, and a hand estimate from route lengths misses the via resistance (about 3.8 ohm for a ten-cut stack from Metal1 to TopMetal1 at typical).
@@ -147,3 +147,139 @@ The plan as changed for S1 to S4 was reviewed by a reader who had only the requi
      - If the sizer read the route inductances of a layout in ``build/``, a clean clone (no layout when ``make sizes`` runs) would size differently from a working tree, and sizes would move with the routes in an unbounded second loop.
      - The sizer does not read the routes today. When the joint refinement uses them, they are committed as numbers in ``design/bit90.tcl`` with their pass, inside the bounded extraction loop.
      - ``[[rebuilt]]`` on a clean clone in CI, where ``make sizes`` runs before any layout exists.
+
+Review of the extraction pass and the refinement
+------------------------------------------------
+
+One reviewer read the plan and the issue that closes bit90 after extraction, before that issue was filed, and worked each case with its own nodal model and ngspice decks on the kit at tt. The issue carried the fixes when it was filed. The covering tests and runs are those of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - high
+     - With Q = 15 coils the selected state keeps at least 2.7 mS across the line once the port capacitance is tuned out, so S11 = 0 has no root on a lossy model and a refinement that solves it would always reach its bound.
+     - The Newton loop solves the reactive conditions on a lossless model (coils without resistance, an on switch as a short). Loss enters the figures only.
+     - ``refine_bare_returns_closed_form`` (every parasitic at zero gives the closed form to 1e-6), ``refine_drawn_converges``, ``refine_one_step_past_bound`` and ``refine_lossy_against_ngspice`` (the lossy model against ngspice on the same network, 0.2 deg and 0.2 dB).
+   * - D2
+     - high
+     - Kit figures measured in the extracted form with the schematic in ng form would make the extracted-minus-schematic difference at X hold 14.5 fF of device form, which the sizer would take out of C3 a second time.
+     - The schematic writes each switch finger by finger as Magic extracts it (ng = 1, pre_layout = 0, Magic's share of each diffusion stripe), and the switch figures are measured on that form, so every extracted capacitor is wiring.
+     - ``netlist_fingers_*`` (the per-finger expansion and its diffusion by hand), ``kit_switch_magic_fingers_2um`` (the kit bench against 20 fingers written as Magic writes them) and ``backannotate_today_x_by_hand`` (the figure at X against a hand sum of the extracted capacitors on X).
+   * - D3
+     - high
+     - 5 pH between X and the M3 and C3 stack moves phase_min by about 4 deg, and Magic's rc netlist holds no inductance, so a sizer that compensated the inner route inductance would be judged on a netlist without it.
+     - The refinement holds only what the judged netlist holds (the extracted wiring and the port route inductance that the sp testbench places). The inner routes are studied outside sign-off.
+     - ``study/inner.tcl``, ``inner_phase_within_1_deg`` (inner sums spread over the extracted resistors, under 1 deg at tt and ss_hot) and ``inner_lumped_phase_within_1_deg`` (each inner sum lumped at its port, a listed miss).
+   * - D4
+     - medium
+     - On resistance sets about 5.3 of the 9.6 deg fall in phase_min from tt to ss_hot, so a study scored on the lossless refinement lands about 2.6 deg off.
+     - Study points are scored on the lossy model with each corner's figures and then on ngspice runs of the extracted netlist.
+     - ``make study`` (``study/model.txt`` and ``study/extracted.txt``). The chosen point is the best of the extracted runs.
+   * - D5
+     - medium
+     - A stop tolerance under the spread between extractions of one layout makes the loop reach its three-pass bound with the last draw deciding C3.
+     - The tolerance comes from the measured repeatability of the back-annotated figures and from their effect on phase. Reaching the bound without meeting it fails.
+     - ``backannotate_tolerance_by_effect``, ``backannotate_tolerance_edges``, ``backannotate_largest_change`` and ``backannotate_writer_pass_bound``. ``make annotate`` from the allowance met the tolerance at the third pass (64.5, 2.8 and then 0.28 times the tolerance).
+
+Review of the changed plan for closing bit90
+--------------------------------------------
+
+The plan as changed for D1 to D5 (device form, extraction pass, joint refinement, design study) was reviewed by a reader who had only the issue and the changed plan. The reader's figures come from ngspice runs of netlists that had already been extracted, on the layout of that time, so they are sensitivities, not figures of the final design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - E1
+     - high
+     - The gates are fed through 10 kohm and float at 60 GHz, yet the back-annotation counted capacitors from the RF nets to the gate nets as ground and dropped the gates' wiring to VSS (35 fF on g3). Lumped that way, the extracted capacitors gave phase_min about 1.6 deg off at every corner, from errors of 3.55 and 5.1 deg that cancel in part.
+     - The gate nets g1, g2 and g3 are back-annotated as nets of their own, and the nodal model holds each gate as a node with the device's capacitances to it, measured by a three-port bench (``benches/kit/gate.sp``).
+     - ``backannotate_gate_net_missing``, ``backannotate_nets_swapped`` (gate pairs in both orders), ``kit_gate_*`` (the folded gate against the two-port figures within 2 %, swapped figures fail). Without wiring, the lossy model and the schematic agree within 0.8 deg and 0.1 dB at every corner (``doc/design.rst``, Joint refinement).
+   * - E2
+     - high
+     - The extracted wiring resistance was in no model: 5.9 ohm from each of IN and OUT to M1's fingers (4.9 ohm of it in one element at the port), 6.2 ohm on MID, against 22 ohm of on resistance in M1. Scaling it by 0.1 moved phase_min by +4.1, +5.5 and +3.2 deg, and it set the spread between extractions.
+     - The back-annotation reports the resistance from each port to its switch fingers, the lossy model places it in series with the switches, and the layout lands each port on a stack over its whole bus (IN 1.7, MID 2.0 and X 1.0 ohm).
+     - ``backannotate_resistance_*``, ``backannotate_mim_pin_left_out`` and ``backannotate_today_resistance_by_iteration`` (the five resistances against an independent iteration). Three whole sign-offs of the chosen point moved phase_min by at most 0.04 deg and phase_max by at most 0.10 deg.
+   * - E3
+     - high
+     - A tolerance of 0.01 fF, the writing resolution, is worth 0.003 deg of phase, so the loop would end on rounding and reach its bound.
+     - Each key's tolerance is a quarter of the 0.7 deg spread between extractions converted by its sensitivity (0.55 fF, 0.22 ohm, 0.44 pH), or its measured spread if larger.
+     - ``backannotate_tolerance_by_effect`` and ``backannotate_tolerance_edges``. The measured spread of every key over three extractions of one layout was zero.
+   * - E4
+     - medium
+     - The fault patches were context diffs against the old sizes, did not apply to the refined sizes, and the halved M1 did not divide into its rows.
+     - The patches are generated from the committed sizes and bench by ``tests/faults/generate.tcl``, with M1 halved to whole rows and C2 cut to 0.7 times together with M2's own capacitance.
+     - ``faults_generated_current``, ``faults_patches_apply`` and ``faults_sizes_by_hand``. The whole sign-off catches all three faults.
+   * - E5
+     - medium
+     - phase_max moved about twice as much as phase_min between extractions of one layout (1.2 against 0.6 deg), so one margin of 1.4 deg for both rows was too small.
+     - The study keeps a margin on each row (1.4 deg on phase_min, 2.6 deg on phase_max, 0.25 dB on loss, 0.5 dB on return loss) and scores the least of the margins divided by these. The chosen point's spread is measured by three whole sign-offs.
+     - ``make study``, and the three sign-offs of ``doc/design.rst`` (Sign-off figures): margins of 3.5 deg on phase_min and 3.7 deg on phase_max against spreads of 0.04 and 0.10 deg.
+
+Random draw of the review
+-------------------------
+
+At the review of the extraction pass, ten perturbations of the sizes of that time (M1 15, M2 10 and M3 75 fingers, no port coils) were drawn with the seed 20261220 and simulated on the schematic at tt. The issue gives their outcome and two of the figures, which are repeated here. The four that broke no row are cases of ``tests/cases/survivors.tcl`` that expect a row to break on the lossy model of the committed sizes. None does, so each is a listed miss. The last column gives each survivor's figures on the extracted netlist of the chosen point (phase_min to phase_max, insertion loss and the lower return loss at tt, ss_hot and ff_cold), made by ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on a copy of the tree with the perturbed sizes file and its views. The unperturbed point gives 89.42 to 92.21 deg, 3.55 dB and 15.9 dB at tt, 87.53 to 88.52 deg, 4.39 dB and 13.7 dB at ss_hot, and 88.39 to 92.12 deg, 3.24 dB and 18.5 dB at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 15 35
+
+   * - perturbation
+     - figures at the draw (schematic, tt)
+     - outcome
+     - chosen point, extracted
+   * - C3 MIM side 1.25 times
+     - not given
+     - broke a row
+     - not run
+   * - C2 MIM side 1.4 times
+     - not given
+     - broke a row
+     - not run
+   * - M1 at 1.4 times its fingers
+     - not given
+     - broke a row
+     - not run
+   * - M1 at 2 times its fingers
+     - not given
+     - broke a row
+     - not run
+   * - M3 at 1.4 times its fingers
+     - not given
+     - broke a row
+     - not run
+   * - control inverter nmos at half width
+     - not given
+     - no row broken (``survivors_inverter_nmos_half``)
+     - the same figures as the unperturbed point
+   * - k at 0.5 times
+     - phase +0.5 deg
+     - no row broken (``survivors_k_half``)
+     - 91.45 to 94.54 deg, 3.54 dB, 15.9 dB; 89.77 to 91.19 deg, 4.38 dB, 13.6 dB; 90.38 to 94.36 deg, 3.26 dB, 17.9 dB
+   * - k at 0.8 times
+     - phase +0.2 deg
+     - no row broken (``survivors_k_point_eight``)
+     - 90.27 to 93.26 deg, 3.55 dB, 15.9 dB; 88.46 to 89.71 deg, 4.39 dB, 13.7 dB; 89.23 to 93.12 deg, 3.24 dB, 18.5 dB
+   * - gate resistors at 1.4 times their length
+     - not given
+     - no row broken (``survivors_gate_resistors_longer``)
+     - 88.64 to 91.90 deg, 3.66 dB, 15.4 dB; 86.70 to 88.34 deg, 4.50 dB, 13.4 dB; 87.67 to 91.73 deg, 3.25 dB, 17.6 dB
+   * - C3 MIM side 0.7 times
+     - not built, the layout stopped
+     - could not be built
+     - the layout now draws a C3 down to a 2 um MIM and two MIMs in series (``layout_range_smallest_one_c3``)
+
+The extracted figures under longer gate resistors move by up to 0.8 deg, which the lossy model does not show (0.03 deg). The longer resistors move the routes around them, so the change is the layout's, not the resistors'.

@@ -100,6 +100,7 @@ proc ::inner::parse {text where} {
             if {[llength $fields] > 2 || ([llength $fields] == 2 && [lindex $fields 1] ne $cell)} {
                 error "$at: not a line of the extracted netlist: $line"
             }
+            set ends $index
             set state after
             continue
         }
@@ -116,7 +117,7 @@ proc ::inner::parse {text where} {
                     error "$at: a resistor must be above 0 ohm: $line"
                 }
                 lappend entries [dict create kind [string index $kind 0] index $index count $count \
-                    name $name nodes [list $a $b] value $amount text $text]
+                    name $name nodes [list $a $b] value $amount text $text fields $fields]
             }
             x* {
                 set rest [lassign $fields name]
@@ -134,7 +135,8 @@ proc ::inner::parse {text where} {
                         error "$at: not a device line: $line"
                     }
                 }
-                lappend entries [dict create kind x index $index count $count name $name nodes $nodes]
+                lappend entries [dict create kind x index $index count $count name $name nodes $nodes \
+                    fields $fields]
             }
             default {
                 error "$at: not a line of the extracted netlist: $line"
@@ -147,7 +149,7 @@ proc ::inner::parse {text where} {
     if {$state eq "inside"} {
         error "$where: .subckt $cell has no .ends"
     }
-    return [dict create physical $physical entries $entries ports $ports]
+    return [dict create physical $physical entries $entries ports $ports ends $ends]
 }
 
 proc ::inner::root_of {node} {
@@ -332,10 +334,7 @@ proc ::inner::insert {text sums {where netlist}} {
     return [dict create text [join $kept \n] plan $plan]
 }
 
-# Reads the rewritten netlist back: the devices and capacitors must be those of
-# the original, and the inductors along each path must add up to the net's sum.
-proc ::inner::verify {original rewritten plan sums {where netlist}} {
-    variable tolerance
+proc ::inner::same_devices {original rewritten where} {
     set counts {}
     foreach text [list $original $rewritten] {
         set devices 0
@@ -352,6 +351,13 @@ proc ::inner::verify {original rewritten plan sums {where netlist}} {
     if {$before ne $after} {
         error "$where: [lindex $before 0] devices and [lindex $before 1] capacitors became [join $after { and }]"
     }
+}
+
+# Reads the rewritten netlist back: the devices and capacitors must be those of
+# the original, and the inductors along each path must add up to the net's sum.
+proc ::inner::verify {original rewritten plan sums {where netlist}} {
+    variable tolerance
+    same_devices $original $rewritten $where
 
     set fields [dict create]
     foreach line [split $rewritten \n] {
@@ -376,6 +382,181 @@ proc ::inner::verify {original rewritten plan sums {where netlist}} {
             error [format "%s: the path of %s carries %.6g H, not its inner sum %.6g H" $where $net $sum $expected]
         }
     }
+}
+
+# Each net's inner sum becomes one inductor from its port node to NET_core, and
+# NET_core takes every reference to the port node inside the cell. The .subckt
+# line keeps NET, so the bench still meets the outer end of the route.
+proc ::inner::lump {text sums {where netlist}} {
+    set parsed [parse $text $where]
+    set entries [dict get $parsed entries]
+
+    # ngspice folds case, so names are compared in lower case
+    set references [dict create]
+    set taken [dict create]
+    foreach entry $entries {
+        dict set taken [string tolower [dict get $entry name]] 1
+        foreach node [dict get $entry nodes] {
+            dict incr references $node
+            dict set taken [string tolower $node] 1
+        }
+    }
+
+    set plan [dict create]
+    set renamed [dict create]
+    dict for {net henries} $sums {
+        if {$net ni [dict get $parsed ports]} {
+            error "$where: net $net is missing from the ports of the cell"
+        }
+        if {[dict size [dict filter $references script {node -} {expr {[net_of $node] eq $net}}]] == 0} {
+            error "$where: net $net is missing from the cell"
+        }
+        if {![dict exists $references $net]} {
+            error "$where: the port piece $net is on no line of the cell"
+        }
+        if {![string is double -strict $henries] || !($henries > 0)} {
+            error "$where: the inner sum of $net is $henries H, not above 0"
+        }
+        set core ${net}_core
+        set inductor Linner$net
+        foreach name [list $core $inductor] {
+            if {[dict exists $taken [string tolower $name]]} {
+                error "$where: $name is taken, so $net cannot be lumped"
+            }
+        }
+        dict set renamed $net $core
+        dict set plan $net [dict create core $core inductor $inductor henries $henries \
+            references [dict get $references $net]]
+    }
+
+    # a renamed line is written whole on one line, without its continuations
+    set lines [dict get $parsed physical]
+    set dropped [dict create]
+    foreach entry $entries {
+        set fields [dict get $entry fields]
+        set changed 0
+        for {set position 1} {$position <= [llength [dict get $entry nodes]]} {incr position} {
+            set node [lindex $fields $position]
+            if {[dict exists $renamed $node]} {
+                lset fields $position [dict get $renamed $node]
+                set changed 1
+            }
+        }
+        if {!$changed} {
+            continue
+        }
+        set index [dict get $entry index]
+        lset lines $index [join $fields]
+        for {set extra 1} {$extra < [dict get $entry count]} {incr extra} {
+            dict set dropped [expr {$index + $extra}] 1
+        }
+    }
+
+    set added {}
+    dict for {net entry} $plan {
+        lappend added "[dict get $entry inductor] $net [dict get $entry core] [format %.12g [dict get $entry henries]]"
+    }
+    set ends [dict get $parsed ends]
+    lset lines $ends "[join $added \n]\n[lindex $lines $ends]"
+
+    set kept {}
+    set index 0
+    foreach line $lines {
+        if {![dict exists $dropped $index]} {
+            lappend kept $line
+        }
+        incr index
+    }
+    return [dict create text [join $kept \n] plan $plan]
+}
+
+# Reads a lumped netlist back: one inductor of each net's inner sum inside the
+# cell, and every other line that of the original with the port node renamed.
+proc ::inner::verify_lumped {original rewritten sums {where netlist}} {
+    variable tolerance
+    same_devices $original $rewritten $where
+
+    # inductor lines become comments, so the rest keeps its line numbers
+    set rest {}
+    set found [dict create]
+    set inside 0
+    foreach line [split $rewritten \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -nocase -- [lindex $words 0] {
+            {^\.subckt$} { set inside 1 }
+            {^\.ends$} { set inside 0 }
+            {^Linner} {
+                lassign $words name a b henries
+                if {[llength $words] != 4 || ![dict exists $sums $a] || [dict exists $found $a]} {
+                    error "$where: not an inductor of the lumped rule: $line"
+                }
+                if {!$inside} {
+                    error "$where: $name is outside the cell"
+                }
+                dict set found $a [list $name $b [value $henries]]
+                set line "* $line"
+            }
+        }
+        lappend rest $line
+    }
+    dict for {net henries} $sums {
+        set inductor Linner$net
+        set core ${net}_core
+        if {![dict exists $found $net] || [lrange [dict get $found $net] 0 1] ne [list $inductor $core]} {
+            error "$where: net $net has no inductor $inductor from $net to $core"
+        }
+        set value [lindex [dict get $found $net] 2]
+        if {abs($value - $henries) > $tolerance * abs($henries)} {
+            error [format "%s: %s carries %.6g H, not the inner sum %.6g H of %s" $where $inductor $value $henries $net]
+        }
+    }
+
+    set before [parse $original $where]
+    set after [parse [join $rest \n] $where]
+    if {[dict get $before ports] ne [dict get $after ports]} {
+        error "$where: the ports [dict get $before ports] became [dict get $after ports]"
+    }
+    set old [dict get $before entries]
+    set new [dict get $after entries]
+    if {[llength $old] != [llength $new]} {
+        error "$where: the cell held [llength $old] lines and holds [llength $new]"
+    }
+    set back [dict create]
+    dict for {net -} $sums {
+        dict set back ${net}_core $net
+    }
+    foreach was $old is $new {
+        set fields [dict get $is fields]
+        for {set position 1} {$position <= [llength [dict get $is nodes]]} {incr position} {
+            set node [lindex $fields $position]
+            if {[dict exists $sums $node]} {
+                error "$where: [dict get $is name] still reaches the port node $node"
+            }
+            if {[dict exists $back $node]} {
+                lset fields $position [dict get $back $node]
+            }
+        }
+        if {$fields ne [dict get $was fields]} {
+            error "$where: \"[join [dict get $is fields]]\" does not follow \"[join [dict get $was fields]]\""
+        }
+    }
+}
+
+proc ::inner::rewrite {rule text sums {where netlist}} {
+    switch -- $rule {
+        spread {
+            set result [insert $text $sums $where]
+            verify $text [dict get $result text] [dict get $result plan] $sums $where
+        }
+        lumped {
+            set result [lump $text $sums $where]
+            verify_lumped $text [dict get $result text] $sums $where
+        }
+        default {
+            error "no rule $rule, only spread or lumped"
+        }
+    }
+    return $result
 }
 
 # inner sums in H of each net of the route file
@@ -448,8 +629,12 @@ proc ::inner::wires_of {rundir deck} {
     return $wires
 }
 
-proc ::inner::study {rundir outdir} {
+# The lumped rule also runs each net alone, to show which net moves the figures.
+proc ::inner::study {rundir outdir {rule spread}} {
     variable figures
+    if {$rule ni {spread lumped}} {
+        error "no rule $rule, only spread or lumped"
+    }
     set rundir [file normalize $rundir]
     set outdir [file normalize $outdir]
     set corners [lsort [glob -nocomplain -type d -tails -directory [file join $rundir spec sp] *]]
@@ -489,31 +674,39 @@ proc ::inner::study {rundir outdir} {
             }
         }
 
-        set changed [file join $outdir with $corner]
-        file mkdir [file dirname $changed]
-        file copy $source $changed
-        set netlist [file join $changed cells.spice]
-        set original [text_of $netlist]
-        set result [insert $original $sums $netlist]
-        verify $original [dict get $result text] [dict get $result plan] $sums $netlist
-        text_to $netlist [dict get $result text]
-        dict set plans $corner [dict get $result plan]
-        simulate $changed $home
-        set with [post $changed]
+        set variants [list all $sums]
+        if {$rule eq "lumped"} {
+            dict for {net henries} $sums {
+                lappend variants $net [dict create $net $henries]
+            }
+        }
+        foreach {nets chosen} $variants {
+            set changed [file join $outdir with $nets $corner]
+            file mkdir [file dirname $changed]
+            file copy $source $changed
+            set netlist [file join $changed cells.spice]
+            set result [rewrite $rule [text_of $netlist] $chosen $netlist]
+            text_to $netlist [dict get $result text]
+            if {$nets eq "all"} {
+                dict set plans $corner [dict get $result plan]
+            }
+            simulate $changed $home
+            set with [post $changed]
 
-        foreach name $figures {
-            set before [dict get $without $name]
-            set after [dict get $with $name]
-            lappend rows [list $corner $name $before $after [format %+.3f [expr {$after - $before}]]]
+            foreach name $figures {
+                set before [dict get $without $name]
+                set after [dict get $with $name]
+                lappend rows [list $corner $nets $name $before $after [format %+.3f [expr {$after - $before}]]]
+            }
         }
     }
-    return [dict create rows $rows plans $plans sums $sums]
+    return [dict create rule $rule rows $rows plans $plans sums $sums]
 }
 
 proc ::inner::table {rows} {
-    set lines [list [format "%-8s %-20s %10s %10s %10s" corner figure without with change]]
+    set lines [list [format "%-8s %-5s %-20s %10s %10s %10s" corner nets figure without with change]]
     foreach row $rows {
-        lappend lines [format "%-8s %-20s %10s %10s %10s" {*}$row]
+        lappend lines [format "%-8s %-5s %-20s %10s %10s %10s" {*}$row]
     }
     return [join $lines \n]
 }
@@ -530,16 +723,36 @@ proc ::inner::paths {plans sums} {
     return [join $lines \n]
 }
 
+proc ::inner::ports {plans} {
+    set lines [list [format "%-8s %-5s %8s %10s  %s" corner net pH references inductor]]
+    dict for {corner plan} $plans {
+        dict for {net entry} $plan {
+            lappend lines [format "%-8s %-5s %8.3f %10d  %s" $corner $net [expr {[dict get $entry henries] * 1e12}] \
+                [dict get $entry references] "[dict get $entry inductor] $net [dict get $entry core]"]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::inner::report {result} {
+    if {[dict get $result rule] eq "lumped"} {
+        set head [ports [dict get $result plans]]
+    } else {
+        set head [paths [dict get $result plans] [dict get $result sums]]
+    }
+    return "rule [dict get $result rule]\n\n$head\n\n[table [dict get $result rows]]"
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 2} {
-        puts stderr "usage: tclsh study/inner.tcl RUNDIR OUTDIR"
+    if {[llength $::argv] < 2 || [llength $::argv] > 3} {
+        puts stderr "usage: tclsh study/inner.tcl RUNDIR OUTDIR ?spread|lumped?"
         exit 2
     }
     if {[catch {::inner::study {*}$::argv} result]} {
         puts stderr "inner: $result"
         exit 1
     }
-    set report "[::inner::paths [dict get $result plans] [dict get $result sums]]\n\n[::inner::table [dict get $result rows]]"
+    set report [::inner::report $result]
     ::inner::text_to [file join [file normalize [lindex $::argv 1]] table.txt] $report\n
     puts $report
 }

@@ -211,7 +211,7 @@ check inner_phase_within_1_deg {
     set corners {}
     set moves {}
     foreach row [dict get $result rows] {
-        lassign $row corner figure without with change
+        lassign $row corner nets figure without with change
         lappend corners $corner
         if {$figure in {phase_min_deg phase_max_deg} && abs($change) >= 1.0} {
             lappend moves "$figure by $change deg at $corner"
@@ -219,4 +219,174 @@ check inner_phase_within_1_deg {
     }
     expect {[lsort -unique $corners] eq {ss_hot tt}} "the study ran at [lsort -unique $corners]"
     expect {[llength $moves] == 0} "the inner route inductance moves [join $moves {, }]"
+}
+
+# lines of the cell between .subckt and .ends, continuations joined
+proc inner_cell {text} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match .subckt* $line]} {
+            set inside 1
+        } elseif {[string match .ends* $line]} {
+            set inside 0
+        } elseif {$inside && [string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$inside} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# VSS is on X4, Rw14, Rw15, Cw0, Cw1, Cw2 and Cw5, and every other port piece on one resistor
+check inner_lumped_by_hand {
+    set result [::inner::rewrite lumped $::ladder $::ladder_sums ladder]
+    set text [dict get $result text]
+    expect {[string first "\n.subckt bit90 IN OUT MID X D VDD VSS\n" $text] >= 0} "the .subckt line changed"
+    set cell [inner_cell $text]
+    set expected {
+        "X4 D__label4xt0 g1__a_1679_3622t1 VSS_core rppd l=19.42u w=0.5u postsim=1"
+        "Rw0 IN_core IN__label0xt0 2.5" "Rw1 OUT_core OUT__label1xn0 1.5" "Rw4 MID_core MID__label2xn0 0.5"
+        "Rw7 X_core X__label3xn0 1" "Rw14 VSS_core VSS__label6xt0 3.3" "Rw15 VSS_core VSS__label6xt1 1.1"
+        "Cw0 IN__label0xt0 VSS_core 1.2f" "Cw1 OUT__label1xn0 VSS_core 0.8f" "Cw2 X__label3xn2 VSS_core 20f"
+        "Cw5 net_3_015_25_1 VSS_core 0.3f" "Rw18 D D__label4xt0 0.3" "Cw4 net_3_015_22_7 0 0.45f"
+        "Rw8 X__label3xn0 X__label3xn1 4"
+    }
+    foreach line $expected {
+        expect {$line in $cell} "\"$line\" is not in the cell"
+    }
+    set inductors [lsearch -all -inline $cell Linner*]
+    set expected [list "LinnerIN IN IN_core 2.5e-12" "LinnerOUT OUT OUT_core 9e-12" \
+        "LinnerMID MID MID_core 4.6e-12" "LinnerX X X_core 1.3e-11" "LinnerVSS VSS VSS_core 6.6e-12"]
+    expect {$inductors eq $expected} "inductors $inductors"
+    expect {[lindex $cell end] eq "LinnerVSS VSS VSS_core 6.6e-12"} "the inductors do not close the cell"
+    set cores 0
+    foreach line $cell {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match Linner* $line]} {
+            continue
+        }
+        foreach net {IN OUT MID X VSS} {
+            expect {$net ni $words} "\"$line\" still reaches $net"
+        }
+        incr cores [llength [lsearch -all $words VSS_core]]
+    }
+    expect {$cores == 7} "VSS_core on $cores lines, expected 7"
+    expect {[dict get $result plan VSS references] == 7} "VSS references [dict get $result plan VSS references]"
+    expect {[llength $cell] == [llength [inner_cell $::ladder]] + 5} "the cell holds [llength $cell] lines"
+}
+
+# one net alone leaves the others as they were
+check inner_lumped_one_net {
+    set text [dict get [::inner::rewrite lumped $::ladder {X 13e-12} ladder] text]
+    set cell [inner_cell $text]
+    foreach line {"Rw7 X_core X__label3xn0 1" "Rw14 VSS VSS__label6xt0 3.3" "Cw2 X__label3xn2 VSS 20f"
+            "Rw0 IN IN__label0xt0 2.5" "LinnerX X X_core 1.3e-11"} {
+        expect {$line in $cell} "\"$line\" is not in the cell"
+    }
+    expect {[llength [lsearch -all $cell Linner*]] == 1} "more than one inductor"
+}
+
+# the port node on a continuation line is renamed too, and the line written whole
+check inner_lumped_continued {
+    set text [string map {"g1__a_1679_3622t1 VSS rppd" "g1__a_1679_3622t1\n+ VSS rppd"} $::ladder]
+    expect {$text ne $::ladder} "X4 was not split"
+    set rewritten [dict get [::inner::rewrite lumped $text {VSS 6.6e-12} ladder] text]
+    expect {[string first "\nX4 D__label4xt0 g1__a_1679_3622t1 VSS_core rppd l=19.42u w=0.5u postsim=1\n" $rewritten] >= 0} \
+        "X4 is not rewritten whole"
+    expect {[string first "\n+ VSS" $rewritten] < 0} "the continuation of X4 is left"
+}
+
+check inner_lumped_net_missing {
+    set kept {}
+    foreach line [split $::ladder \n] {
+        if {![regexp {(^|\s)MID(__\S*)?(\s|$)} $line] || [string match .subckt* $line]} {
+            lappend kept $line
+        }
+    }
+    refuses {::inner::rewrite lumped [join $kept \n] $::ladder_sums ladder} "ladder: net MID is missing from the cell"
+    foreach {map pattern} {
+        {" MID X D" " X D"} "ladder: net MID is missing from the ports of the cell"
+        {"Rw0 IN IN__label0xt0" "Rw0 IN__label0xn9 IN__label0xt0"} "ladder: the port piece IN is on no line of the cell"
+        {"Rw18 D D__label4xt0" "Rw18 X_core D__label4xt0"} "ladder: X_core is taken, so X cannot be lumped"
+        {"Rw18 " "LinnerVSS D D__label4xt0\nRw18 "} "*not a line of the extracted netlist: LinnerVSS *"
+    } {
+        set text [string map $map $::ladder]
+        expect {$text ne $::ladder} "the map $map changed nothing"
+        refuses {::inner::rewrite lumped $text $::ladder_sums ladder} $pattern
+    }
+    refuses {::inner::rewrite lumped $::ladder {X 0} ladder} "ladder: the inner sum of X is 0 H, not above 0"
+    refuses {::inner::rewrite lumped $::ladder {X 13p} ladder} "ladder: the inner sum of X is 13p H, not above 0"
+}
+
+check inner_lumped_verify_catches {
+    set text [dict get [::inner::lump $::ladder $::ladder_sums] text]
+    ::inner::verify_lumped $::ladder $text $::ladder_sums
+    foreach {map pattern} {
+        {"LinnerX X X_core 1.3e-11" "LinnerX X X_core 1.30001e-11"} "*LinnerX carries 1.30001e-11 H, not the inner sum 1.3e-11 H of X"
+        {"LinnerX X X_core 1.3e-11\n" ""} "*net X has no inductor LinnerX from X to X_core"
+        {"LinnerX X X_core" "LinnerX X X__label3xn0"} "*net X has no inductor LinnerX from X to X_core"
+        {"LinnerMID MID MID_core" "LinnerMID MID MID__core"} "*net MID has no inductor LinnerMID from MID to MID_core"
+        {"LinnerX X X_core 1.3e-11\n" "LinnerX X X_core 1.3e-11\nLinnerX X X_core 1.3e-11\n"} "*not an inductor of the lumped rule: LinnerX *"
+        {"Cw2 X__label3xn2 VSS_core" "Cw2 X__label3xn2 VSS"} "*Cw2 still reaches the port node VSS"
+        {"Rw7 X_core X__label3xn0 1" "Rw7 X_core X__label3xn1 1"} "*\"Rw7 X_core X__label3xn1 1\" does not follow \"Rw7 X X__label3xn0 1\""
+        {"Rw7 X_core X__label3xn0 1" "Rw7 VSS_core X__label3xn0 1"} "*\"Rw7 VSS_core X__label3xn0 1\" does not follow *"
+        {"Cw2 " "* Cw2 "} "*5 devices and 6 capacitors became 5 and 5"
+        {"LinnerVSS VSS VSS_core 6.6e-12\n.ends bit90\n" ".ends bit90\nLinnerVSS VSS VSS_core 6.6e-12\n"} "*LinnerVSS is outside the cell"
+        {" MID X D " " MID X_core D "} "*the ports IN OUT MID X D VDD VSS became IN OUT MID X_core D VDD VSS"
+    } {
+        set changed [string map $map $text]
+        expect {$changed ne $text} "the map $map changed nothing"
+        refuses {::inner::verify_lumped $::ladder $changed $::ladder_sums} $pattern
+    }
+}
+
+check inner_rule_garbled {
+    foreach rule {lumpd Lumped "" "spread lumped"} {
+        refuses {::inner::rewrite $rule $::ladder $::ladder_sums ladder} "no rule $rule, only spread or lumped"
+    }
+    set folder [scratch inner_rule]
+    set out [file join $folder out]
+    refuses {::inner::study [file join $folder run] $out lumpd} "no rule lumpd, only spread or lumped"
+    expect {![file exists $out]} "a garbled rule left $out"
+    set status [catch {exec tclsh [file join $::harness::root study inner.tcl] [file join $folder run] $out lumpd} message]
+    expect {$status != 0} "the command line took the rule lumpd"
+    expect {[string match "*no rule lumpd, only spread or lumped*" $message]} "the command line said $message"
+    set status [catch {exec tclsh [file join $::harness::root study inner.tcl] [file join $folder run] $out lumped extra} message]
+    expect {$status != 0 && [string match "usage: *" $message]} "the command line took four arguments: $message"
+}
+
+# Today's layout with each net's inner sum lumped at its port, all nets together and
+# each alone, at tt and ss_hot. A bound from above, and a listed miss while any phase
+# row moves by 1 deg or more.
+check inner_lumped_phase_within_1_deg {
+    set folder [scratch inner_lumped]
+    set root $::harness::root
+    if {[catch {exec make -C $root --no-print-directory views > [file join $folder make.log] 2>@1}]} {
+        error "make views failed, see $folder/make.log"
+    }
+    set here [pwd]
+    cd $root
+    catch {exec signoff sim signoff/bit90.toml sp --corner tt,ss_hot --samples 0 \
+        --out [file join $folder run] > [file join $folder sim.log] 2>@1}
+    cd $here
+    set result [::inner::study [file join $folder run] [file join $folder study] lumped]
+    set runs {}
+    set moves {}
+    foreach row [dict get $result rows] {
+        lassign $row corner nets figure without with change
+        lappend runs "$corner $nets"
+        if {$figure in {phase_min_deg phase_max_deg} && abs($change) >= 1.0} {
+            lappend moves "$figure by $change deg at $corner ($nets)"
+        }
+    }
+    set expected {}
+    foreach corner {ss_hot tt} {
+        foreach nets {all IN OUT MID X VSS} {
+            lappend expected "$corner $nets"
+        }
+    }
+    expect {[lsort -unique $runs] eq [lsort $expected]} "the study ran [lsort -unique $runs]"
+    expect {[llength $moves] == 0} "the lumped inner route inductance moves [join $moves {, }]"
 }

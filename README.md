@@ -21,8 +21,13 @@ Both commands do all the set-up on a fresh machine that has the tools below. `.c
 | `bin/gieps netlist bit90` | `build/cells/bit90.spice` and the coil and wiring values in `build/models/bit90.spice`, from the committed `design/sizes/bit90.tcl` |
 | `bin/gieps figures sp DIR` | the figures of an sp bench run from its data files |
 | `make kit` | measures the device figures and rewrites `design/kit.tcl` |
+| `bin/gieps backannotate bit90 DIR` | writes the wiring of an extracted netlist (`DIR/netlists/bit90.spice`, from `signoff run signoff/bit90.toml --only pex --out DIR`) into the extraction pass of `design/bit90.tcl` |
+| `make annotate` | the extraction pass: size, views, extraction and back-annotation, at most three passes, failing if the wiring still moves |
+| `make study` | the design study of bit90, on the lossy model and then on the extracted netlist, into `study/model.txt` and `study/extracted.txt` |
+| `tclsh study/inner.tcl RUNDIR OUTDIR` | the sp figures with the route inductance inside the cell added to the extracted netlist of a `signoff sim` run |
+| `tclsh tests/faults/generate.tcl` | the planted faults of the sign-off, from the committed sizes and bench |
 
-`design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it. The sign-off compares the two. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`.
+`design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`.
 
 ## Tools
 
