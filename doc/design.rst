@@ -1,7 +1,7 @@
 bit90 design
 ============
 
-bit90 is the cross-coupled bridged-T bit of "A 57-to-64-GHz 0.094-mm² 5-bit Passive Phase Shifter in 65-nm CMOS", Section II-B. The cell holds the three switches, the two MIMs, the gate feeds and the control inverter. The coupled coil pair L1 and the coil L2 are not laid out, and every testbench places them around the cell as the lumped models of ``models/lumped.lib``, each with a series resistance for a Q of 15 at 60 GHz.
+bit90 is the cross-coupled bridged-T bit of "A 57-to-64-GHz 0.094-mm² 5-bit Passive Phase Shifter in 65-nm CMOS", Section II-B. The cell holds the three switches, the two MIMs, the gate feeds and the control inverter. The coupled coil pair L1, the coil L2 and a series coil Lp at each port are not laid out, and every testbench places them around the cell as the lumped models of ``models/lumped.lib``, each with a series resistance for a Q of 15 at 60 GHz.
 
 Ports
 -----
@@ -51,7 +51,7 @@ The relative phase of every block is the phase of S21 in the selected state minu
 Sizing
 ------
 
-``bin/gieps size bit90`` reads ``design/bit90.tcl`` and the device figures of ``design/kit.tcl``. It takes C1 as the off capacitance of M1 (coff times W1), L1 and C2 from equations (6) and (7), C3 from the equal phase slopes of (12) with the slope of the lagging state from (5), and L2 from (8). Equation (5) is checked against a centred difference of (4), and the sizer stops if they differ by more than 0.1 %. The elements become devices as follows.
+``bin/gieps size bit90`` reads ``design/bit90.tcl`` and the device figures of ``design/kit.tcl``. It starts from the closed form: C1 as the off capacitance of M1 (coff times W1), L1 and C2 from equations (6) and (7), C3 from the equal phase slopes of (12) with the slope of the lagging state from (5), and L2 from (8). Equation (5) is checked against a centred difference of (4), and the sizer stops if they differ by more than 0.1 %. The joint refinement below then moves L1, C2, C3 and L2 to the values that the drawn cell and its testbench need, and the elements become devices as follows.
 
 .. list-table::
    :header-rows: 1
@@ -59,60 +59,483 @@ Sizing
    * - element
      - device
    * - C1
-     - off capacitance of M1
+     - off capacitance of M1, with its gate node, and the extracted wiring from IN to OUT
    * - C2
-     - cap_cmim across M2, less coff and cj of M2 and the node capacitance of MID
+     - cap_cmim across M2 at the refined value, because M2 and the wiring are elements of the model
    * - C3
-     - cap_cmim across M3, less 2 cj of M2, coff and cj of M3, and the node capacitances of MID and X
+     - one cap_cmim from X to VSS, or two in series of twice the value when one would fall under Magic's 2 um side; with ``c3_form switch`` no MIM, and M3's width is solved in place of C3
+   * - switches
+     - sg13_lv_nmos in fingers of ``finger_um``, folded into an odd number of rows (``mN_rows``)
    * - gate feeds
      - rppd of 10 kohm at 0.5 um width, bar 0, its length from the measured sheet and end resistance
 
-The MIMs are square, with sides on the 5 nm grid from 1.5 fF/um² and 0.04 fF/um of perimeter. The sizer stops on a MIM side under 2 um, which Magic's generator refuses, and when the on width of either state times the gate leakage per um (measured at ff, 125 C and 1.32 V) exceeds the leakage row. The joint refinement of the plan, which corrects for M1's junctions at the ports and for the wiring, is not built yet.
+The MIMs are square, with sides on the 5 nm grid from 1.5 fF/um² and 0.04 fF/um of perimeter. The sizer stops when no MIM or pair can be drawn, when the refinement drives an element to zero, and when the on width of either state times the gate leakage per um (measured at ff, 125 C and 1.32 V) exceeds the leakage row. ``c3_form switch`` is built and tested, but the study did not choose it, because the extracted capacitance at X follows M3's width and the extraction pass then needs more than three passes.
+
+The sizes file also holds the closed-form values (``closed_*``), the refinement's step count and the lossy model's figures at each corner (``model_*``), which are figures only and judge nothing.
+
+Device figures
+--------------
+
+Magic extracts each finger of a switch as an sg13_lv_nmos of its own (ng = 1, pre_layout = 0) with its share of the diffusion, and the kit's model gives such a finger more gate-drain capacitance than a finger inside one device of ng fingers. The schematic template (``cells/bit90.spice.in``, filled by ``bin/gieps netlist bit90``) therefore writes each switch finger by finger, with the drain and source areas that Magic gives it (an outer stripe 0.34 um wide is the finger's own, an inner stripe 0.38 um wide is shared by two fingers). For every sizes file of the layout range, the sums of ad, as, pd and ps on each net equal those of the extracted netlist, so the extracted netlist differs from the schematic by wiring only.
+
+``make kit`` measures every switch figure at 60 GHz on 20 interior fingers of 2 um in that form, at tt (27 C, 1.2 V), ss_hot (125 C, 1.08 V) and ff_cold (-40 C, 1.32 V). ``benches/kit/switch.sp`` is a two-port with the gate fed through 10 kohm, as in the cell, and gives ron, coff and cj per um. ``benches/kit/gate.sp`` has a third port at the gate, which carries the gate's bias, and gives the capacitances around the gate node, because the gates float at 60 GHz and the extracted wiring reaches them.
+
+.. list-table:: Switch figures per um of width, from ``make kit``
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ron (ohm um)
+     - 657.8
+     - 987
+     - 524.9
+   * - coff, gate floating (fF/um)
+     - 0.226
+     - 0.2186
+     - 0.2333
+   * - cj, gate floating (fF/um)
+     - 0.2545
+     - 0.2919
+     - 0.2294
+   * - off cgd = cgs (fF/um)
+     - 0.4805
+     - 0.4664
+     - 0.495
+   * - off cdb = csb (fF/um)
+     - 0.2253
+     - 0.2619
+     - 0.2004
+   * - off cgb (fF/um)
+     - 0.062
+     - 0.064
+     - 0.0616
+   * - on cgd = cgs (fF/um)
+     - 0.7326
+     - 0.6991
+     - 0.7644
+   * - on cdb = csb (fF/um)
+     - 0.2498
+     - 0.2858
+     - 0.2258
+
+The direct coupling from drain to source is under 0.2 % of coff in the off state, so nearly all of coff runs through the gate. Folded by the star-to-mesh transform, the gate figures give coff and cj within 0.03 % at every corner (``kit_gate_*``). In the on state the channel charge gives a negative drain-to-source term (about -0.083 fF/um), which the model leaves out because it sits across the channel's conductance.
+
+Joint refinement
+----------------
+
+The refinement solves a nodal model of the cell and its testbench (``sizer/nodal.tcl``, ``sizer/refine.tcl``). It holds the two 50 ohm ports, the series coil at each port, the port route inductance of each RF net and of VSS, the coupled pair L1, L2, C2 and C3, and each switch as its gate node with the figures above. An on switch is its channel between its drain and source, and an off switch its direct coupling. Every back-annotated capacitance sits on its net or pair of nets, and the wiring resistance of each net runs from its port to its switches, so that the switches and their own capacitances sit behind it and the MIMs in front.
+
+In the solve the model is lossless: the coils have no resistance, an on switch is a short and the gate feeds are open. Newton steps with a finite-difference Jacobian move L1, C2, C3 and L2 from the closed form until, at 60 GHz, each state is matched (the imaginary part of S11/S21, which is zero exactly when S11 is for a lossless symmetric two-port), the relative phase equals the target and the two states have equal phase slopes. A step that would drive an element to zero is halved, at most ten times. The loop stops with an error after 20 steps, and the sizes file records the count. The committed point took 5 steps. With every parasitic at zero it returns the closed form to 1e-6 (``refine_bare_returns_closed_form``).
+
+The same model with each corner's figures, the coils' resistance for Q = 15, the switches' on resistance, the wiring resistance, the gate feeds and the MIMs scaled by the kit's cap_wcs (1.1) or cap_bcs (0.9) gives the band figures only. At one point it agrees with an ngspice run of the same network within 0.2 deg and 0.2 dB (``refine_lossy_against_ngspice``). Against the kit's devices it was compared on the sizes committed before the study (W1 30, W2 20 and W3 150 um, no port coils, k = 0.05). Without wiring it gave 84.0 to 94.3 deg, 5.53 dB and 13.2 dB at tt against 84.05 to 94.02 deg, 5.45 dB and 13.6 dB from ``signoff sim signoff/bit90.toml sp --schematic``, and within 0.8 deg and 0.1 dB at ss_hot and ff_cold. With the extracted wiring it reads about 2 deg high at tt, 3 deg at ss_hot and 1.5 deg at ff_cold against the extracted netlist, because the wiring resistance is distributed over the fingers there and lumped here. At the chosen point the model reads 91.52 to 93.35 deg at tt, 89.64 to 90.11 deg at ss_hot and 90.12 to 93.05 deg at ff_cold, against 89.40 to 92.57, 87.25 to 89.14 and 88.42 to 92.26 deg after extraction, and 0.6 dB less insertion loss. The study therefore ranks points on the model and chooses on the extracted netlist.
+
+Extraction pass
+---------------
+
+The extracted netlist and the schematic differ by wiring only, and the sizer reads that wiring from the section "extraction pass" of ``design/bit90.tcl``, with the pass that it came from (``node_pass``). Pass 0 is an allowance of 4 fF from each RF net to ground. ``bin/gieps backannotate bit90 DIR`` reads Magic's netlist in ``DIR/netlists/bit90.spice`` (left by ``signoff run signoff/bit90.toml --only pex --out DIR``) and the routes file, and rewrites the section's keys.
+
+.. list-table::
+   :header-rows: 1
+
+   * - keys
+     - figure
+   * - ``in_ff``, ``out_ff``, ``mid_ff``, ``x_ff``, ``g1_ff``, ``g2_ff``, ``g3_ff``
+     - capacitance from each RF net and gate net to any other net (VSS, substrate, D, VDD, DN)
+   * - ``in_out_ff`` to ``g2_g3_ff``
+     - capacitance between each pair of the seven nets
+   * - ``lw_in_ph`` to ``lw_vss_ph``
+     - port route inductance, the sum of the net's port segments in the routes file
+   * - ``r_in_ohm`` to ``r_vss_ohm``
+     - resistance from the port node to the drain and source pins of the switch fingers on the net, shorted together
+
+Each net's pieces are joined through the extracted resistors, and every extracted capacitor is wiring, because the device capacitances are in the models of the per-finger devices. The reader stops on a missing net, a short between named nets, an element or value it cannot read and a port that reaches no switch pin. The figure at X is compared with a hand sum of the extracted capacitors on X (``backannotate_today_x_by_hand``), and the resistances with an independent iteration (``backannotate_today_resistance_by_iteration``).
+
+``make annotate`` runs at most three passes of size, views, extraction and back-annotation, counted in ``node_pass``. It stops when no key moved by more than its tolerance, and then keeps the values that sized the extracted layout, so that a clean clone sizes the committed ``design/sizes/bit90.tcl`` again without a layout (the ``[[rebuilt]]`` check). Three extractions of one layout gave every key exactly, so the tolerance is set by effect: a quarter of the 0.7 deg that the phase rows once moved between extractions, converted by 0.32 deg/fF, 0.8 deg/ohm and 0.4 deg/pH, which is 0.55 fF, 0.22 ohm and 0.44 pH. Reaching the third pass without meeting it is a failure. From the allowance, the committed point met it at the third pass (64.5, 2.8 and 0.28 times the tolerance), so ``design/bit90.tcl`` holds pass 2.
+
+Layout
+------
+
+``layout/bit90.tcl`` draws the cell with the kit's device generators and writes ``build/gds/bit90.gds``, and ``layout/finish_gds.py`` adds EXTBlock over the rppd bodies. Every size comes from the sizes file, including the row count of each switch. The capacitors stand in a column at the left, C3 with its top plate on VSS and C2 above it, X runs on Metal5 through their bottom plates to M3, and the switches are stacked to the right in ptap rings tied to VSS, with the gate feeds and the inverter along the top. Each RF port lands on a stack of every metal from its bus to its TopMetal2 strap, drawn over the whole length of the bus, so that each via level has many cuts in parallel.
+
+.. list-table:: Wiring resistance from port to switch fingers (ohm), sizes of the first layout (M1 15, M2 10, M3 75 fingers)
+   :header-rows: 1
+
+   * - net
+     - one tower per port
+     - landings over the bus
+   * - IN, OUT
+     - 5.94
+     - 1.69, 1.70
+   * - MID
+     - 6.24
+     - 1.95
+   * - X
+     - 1.43
+     - 0.99
+
+The floor is set by the fingers' own contacts and Via1 cuts (about 0.8 ohm on IN and OUT). The landings added about 3.4 fF from the RF nets to ground and 1.5 fF from IN to OUT, and made the cell 2 um taller. With the committed sizes the cell covers 685 um² by sign-off's bounding box, against the 1500 um² stretch row.
+
+The script draws every size that the design file's bounds allow: each switch from half to twice the first layout's width (M1 15 to 60 um, M2 10 to 40 um, M3 75 to 300 um) and M3 down to 20 um, C2 and C3 from a 2 um MIM to twice the first layout's capacitance, and C3 as one MIM, two in series or none. ``signoff run signoff/bit90.toml --only drc,lvs`` passed DRC and LVS once on each of the three sizes files of ``tests/cases/layout_range/`` (smallest: 8, 5 and 10 fingers, C2 at 2 um, C3 as two 2 um MIMs; the first layout's sizes; largest: 30, 20 and 150 fingers of 2 um, both MIMs at twice the capacitance), each as ``design/sizes/bit90.tcl`` in a copy of the tree after ``make views``, with the landings in place. This is a run of the sign-off on design variants, not a test of its checks. ``tests/cases/layout_range.tcl`` draws these files and others with Magic and checks that each GDS and routes file is written.
 
 Wiring inductance
 -----------------
 
-Extraction gives resistance and capacitance only. The layout script writes ``build/layout/bit90.wires`` with one line for each drawn segment of IN, OUT, MID, X and the ground return (``NET ROLE length_um width_um layer``). A port segment runs from the port to the first device's bus or plate, and an inner segment is a device bus or a wire between devices. ``bin/gieps netlist`` turns each segment into the partial self-inductance of a rectangular bar (Grover), with the metal thickness taken from the kit's interconnect description, and writes the sum of each net's port segments into ``build/models/bit90.spice``. The sp bench places these in series at the cell's ports, with the coils joined outside them.
+Extraction gives resistance and capacitance only. The layout script writes ``build/layout/bit90.wires`` with one line for each drawn segment of IN, OUT, MID, X and the ground return (``NET ROLE length_um width_um layer``). A port segment runs from the port to the first device's bus or plate, and an inner segment is a device bus or a wire between devices. ``bin/gieps netlist`` turns each segment into the partial self-inductance of a rectangular bar (Grover), with the metal thickness taken from the kit's interconnect description, and writes the sum of each net's port segments into ``build/models/bit90.spice``. The sp bench places these in series at the cell's ports, with the coils joined outside them, and the refinement holds them through the extraction pass.
 
-A port segment is in series with the coil that lands on that port, so the model holds for it. An inner wire (on X, between C2 and M3) carries the lagging state's shunt current but no coil current, so placing its inductance at the port would move the phase the wrong way. The inner sums are written as comments in the models file and are in no bench yet, which the reasons in ``signoff/pending`` state.
-
-.. list-table:: Route inductance of the current layout, from ``make views``
+.. list-table:: Route inductance of the committed layout, from ``make views``
    :header-rows: 1
 
    * - net
      - port segments (pH)
      - inner segments (pH)
    * - IN
-     - 1.40
-     - 4.35
+     - 1.24
+     - 4.41
    * - OUT
-     - 1.45
-     - 4.35
+     - 1.00
+     - 4.12
    * - MID
-     - 4.82
-     - 2.91
+     - 5.65
+     - 1.47
    * - X
-     - 3.21
-     - 11.47
+     - 3.95
+     - 9.68
    * - VSS
      - 0
-     - 7.78
+     - 6.45
 
-When the joint refinement is built, the route inductances enter it as numbers committed in ``design/bit90.tcl`` with the pass they came from, inside the same bounded loop as the extracted node capacitances, so that a clean clone reproduces the sizes without a layout.
+Route inductance inside the cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extraction
-----------
+The inner segments are in no testbench and the sizer does not compensate them, because the signed-off netlist cannot hold them. ``tclsh study/inner.tcl RUNDIR OUTDIR [RULE]`` inserts them into the extracted netlist of a ``signoff sim`` run and simulates the sp testbench again, without and with them. With the rule ``spread``, every resistor of a net gets an inductor in proportion to its resistance, scaled so that the path of least resistance from the port to the farthest device terminal carries the net's inner sum. With the rule ``lumped``, each net's inner sum is one inductor between its port node and the rest of the net, which is a bound, because the inner sums are the longest path of each net. The spread rule puts much of the inductance on contacts and vias, which have little, so the truth lies between the two.
 
-Only resistance and capacitance extraction (``parasitics = "rc"``) is signed off. Where Magic's resistance extraction fails on a cell, the cell's RF rows stay pending with a reason that starts with 'tool:', and a simulation with the wiring resistance calculated from the drawn routes and the kit's via resistance per cut stands in.
+.. list-table:: Change of the sp figures with the inner route inductance, committed layout (inner sums IN 4.41, OUT 4.12, MID 1.47, X 9.68, VSS 6.45 pH)
+   :header-rows: 1
 
-On bit90 the extracted netlist holds 1081 resistors and 214 capacitors. The capacitances and the set of resistor values on each net are the same in every run, but the resistors are joined in a different order from run to run. Three runs of ``signoff run signoff/bit90.toml --only pex,spec`` on one GDS gave phase_min of 71.44, 71.44 and 72.14 deg at ss_hot (78.64, 78.64 and 79.18 deg at tt), so a figure can move by about 0.7 deg between two sign-offs of the same layout. Margins on the phase rows must cover this until its cause is found.
+   * - rule, nets
+     - phase_min tt (deg)
+     - phase_max tt (deg)
+     - phase_min ss_hot (deg)
+     - phase_max ss_hot (deg)
+     - insertion loss tt, ss_hot (dB)
+   * - without (sign-off's figures)
+     - 89.40
+     - 92.57
+     - 87.25
+     - 89.14
+     - 3.53, 4.34
+   * - spread, all
+     - -0.54
+     - -0.47
+     - -0.60
+     - -0.44
+     - +0.03, +0.03
+   * - lumped, all
+     - -17.35
+     - -10.68
+     - -18.18
+     - -10.75
+     - +2.77, +2.57
+   * - lumped, VSS
+     - -9.64
+     - -9.48
+     - -11.81
+     - -10.30
+     - +2.02, +2.07
+   * - lumped, X
+     - -9.27
+     - -7.74
+     - -10.17
+     - -7.30
+     - +0.68, +0.60
+   * - lumped, MID
+     - +0.56
+     - +0.71
+     - +0.56
+     - +0.67
+     - +0.02, +0.03
+   * - lumped, IN
+     - -0.13
+     - +0.41
+     - +0.11
+     - +0.78
+     - -0.09, -0.11
+   * - lumped, OUT
+     - -0.14
+     - +0.36
+     - +0.08
+     - +0.69
+     - -0.09, -0.11
+
+The runs were ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot --samples 0 --out RUNDIR`` and ``tclsh study/inner.tcl RUNDIR OUTDIR spread`` and ``lumped`` on the committed layout. The spread rule stays under 1 deg (``inner_phase_within_1_deg``). The lumped rule moves phase_min by up to 18 deg, VSS and X most, and ``inner_lumped_phase_within_1_deg`` is a listed miss with these figures. The ground return and the path from X to M3 and C3 are therefore the inner paths to keep short. Both cases build their own views and run, so their figures follow the layout.
+
+Design study
+------------
+
+The study chose W1, W2, W3, the port coils, k and the tt phase target. ``make study`` runs it in two stages on 7 cores. The first sizes a grid of 216 points on the lossy model (W1 40, 50 and 60 um, W2 15, 20 and 25 um, W3 120, 150 and 180 um, port coils of 30 to 60 pH, k 0.05 and 0.1), each at a first target of 97 deg and again with the target moved by the distance of the window's centre from 90 deg, and writes ``study/model.txt``. The model's wiring is the committed extraction with the capacitance at X, across M1 and across M2 scaled by the width of the switch that sets most of it. The second takes the 12 best points of the grid and the 14 points of ``study/neighbourhood.txt`` around the chosen one, and runs each in its own copy of the tree: ``make annotate`` from the committed wiring, the sp bench on the extracted netlist at the three corners, the target moved again to centre the window, and both once more. It writes ``study/extracted.txt``.
+
+A point's score is the least, over the corners and rows, of its margin divided by the margin that the row must keep: 1.4 deg on phase_min, 2.6 deg on phase_max (twice the spread that each row showed between extractions before the landings), 0.25 dB on insertion loss and 0.5 dB on return loss. A score of 1 keeps every margin.
+
+.. list-table:: Lossy model, the 12 best of 216 points (``study/model.txt``)
+   :header-rows: 1
+
+   * - point
+     - target (deg)
+     - score
+     - tt
+     - ss_hot
+     - ff_cold
+   * - W1 40, W2 15, W3 120, Lp 60, k 0.05
+     - 93.49
+     - 1.67
+     - 89.9 to 91.7 deg, 3.00 dB, 17.8 dB
+     - 88.3 to 88.7 deg, 3.65 dB, 14.7 dB
+     - 88.3 to 91.1 deg, 2.79 dB, 17.5 dB
+   * - W1 40, W2 20, W3 120, Lp 60, k 0.1
+     - 93.64
+     - 1.64
+     - 90.0 to 91.7 deg, 3.10 dB, 17.4 dB
+     - 88.2 to 88.6 deg, 3.91 dB, 14.4 dB
+     - 88.9 to 91.7 deg, 2.77 dB, 17.2 dB
+   * - W1 40, W2 15, W3 120, Lp 60, k 0.1
+     - 93.47
+     - 1.64
+     - 89.7 to 91.7 deg, 3.01 dB, 17.6 dB
+     - 88.3 to 88.7 deg, 3.76 dB, 14.6 dB
+     - 88.2 to 91.2 deg, 2.81 dB, 17.3 dB
+   * - W1 40, W2 15, W3 150, Lp 40, k 0.1
+     - 94.93
+     - 1.62
+     - 89.9 to 91.8 deg, 3.62 dB, 17.1 dB
+     - 88.3 to 89.3 deg, 4.27 dB, 14.2 dB
+     - 88.4 to 91.6 deg, 3.31 dB, 18.9 dB
+   * - W1 50, W2 20, W3 150, Lp 50, k 0.1
+     - 93.79
+     - 1.60
+     - 89.0 to 91.8 deg, 3.31 dB, 16.3 dB
+     - 88.0 to 88.7 deg, 3.89 dB, 13.3 dB
+     - 88.0 to 91.8 deg, 3.06 dB, 17.8 dB
+   * - W1 40, W2 20, W3 150, Lp 40, k 0.1
+     - 94.87
+     - 1.56
+     - 90.0 to 91.9 deg, 3.50 dB, 17.2 dB
+     - 88.1 to 89.0 deg, 4.19 dB, 14.3 dB
+     - 89.0 to 91.9 deg, 3.19 dB, 18.9 dB
+   * - W1 50, W2 15, W3 120, Lp 60, k 0.05
+     - 93.47
+     - 1.54
+     - 89.5 to 91.8 deg, 3.09 dB, 16.4 dB
+     - 88.0 to 88.5 deg, 3.50 dB, 13.2 dB
+     - 88.3 to 92.0 deg, 2.93 dB, 17.1 dB
+   * - W1 40, W2 15, W3 120, Lp 50, k 0.05
+     - 94.57
+     - 1.52
+     - 90.6 to 91.9 deg, 3.23 dB, 17.4 dB
+     - 88.0 to 89.2 deg, 3.74 dB, 14.2 dB
+     - 89.3 to 92.0 deg, 3.02 dB, 18.0 dB
+   * - W1 50, W2 15, W3 150, Lp 40, k 0.05
+     - 94.63
+     - 1.51
+     - 89.0 to 91.9 deg, 3.76 dB, 16.3 dB
+     - 88.5 to 89.1 deg, 4.37 dB, 13.3 dB
+     - 87.7 to 92.1 deg, 3.48 dB, 17.7 dB
+   * - W1 50, W2 15, W3 120, Lp 60, k 0.1
+     - 93.40
+     - 1.51
+     - 89.3 to 91.8 deg, 3.09 dB, 16.3 dB
+     - 87.8 to 88.4 deg, 3.51 dB, 13.0 dB
+     - 88.1 to 92.1 deg, 2.93 dB, 17.0 dB
+   * - W1 50, W2 20, W3 150, Lp 40, k 0.05
+     - 94.28
+     - 1.51
+     - 88.8 to 91.7 deg, 3.58 dB, 16.4 dB
+     - 87.7 to 88.5 deg, 4.23 dB, 13.3 dB
+     - 88.1 to 92.1 deg, 3.30 dB, 18.0 dB
+   * - W1 50, W2 20, W3 120, Lp 60, k 0.05
+     - 93.31
+     - 1.49
+     - 89.4 to 91.6 deg, 3.02 dB, 16.4 dB
+     - 87.7 to 88.1 deg, 3.52 dB, 13.1 dB
+     - 88.6 to 92.1 deg, 2.84 dB, 17.1 dB
+
+.. list-table:: Extracted netlist, in the order run (``study/extracted.txt``)
+   :header-rows: 1
+
+   * - point
+     - target (deg)
+     - score
+     - tt
+     - ss_hot
+     - ff_cold
+   * - W1 40, W2 15, W3 120, Lp 60, k 0.05
+     - 93.49
+     - none
+     - not drawn: C3 of 2.454 fF is under two 2 um MIMs in series
+     - not simulated
+     - not simulated
+   * - W1 40, W2 20, W3 120, Lp 60, k 0.1
+     - 93.64
+     - none
+     - not drawn: C3 of 2.422 fF is under two 2 um MIMs in series
+     - not simulated
+     - not simulated
+   * - W1 40, W2 15, W3 120, Lp 60, k 0.1
+     - 95.05
+     - 1.63
+     - 89.4 to 91.8 deg, 3.35 dB, 15.8 dB
+     - 87.0 to 88.1 deg, 4.17 dB, 13.5 dB
+     - 88.6 to 91.7 deg, 2.91 dB, 18.5 dB
+   * - W1 40, W2 15, W3 150, Lp 40, k 0.1
+     - 95.58
+     - 1.52
+     - 89.2 to 92.1 deg, 3.79 dB, 16.3 dB
+     - 87.6 to 88.4 deg, 4.47 dB, 14.0 dB
+     - 88.0 to 91.9 deg, 3.48 dB, 18.8 dB
+   * - W1 50, W2 20, W3 150, Lp 50, k 0.1
+     - 94.79
+     - 1.28
+     - 89.2 to 92.5 deg, 3.52 dB, 15.0 dB
+     - 87.7 to 89.1 deg, 4.17 dB, 12.6 dB
+     - 88.5 to 92.7 deg, 3.25 dB, 17.5 dB
+   * - W1 40, W2 20, W3 150, Lp 40, k 0.1
+     - 94.87
+     - none
+     - extraction pass unmet: 1.189 times the tolerance after three passes
+     - not simulated
+     - not simulated
+   * - W1 50, W2 15, W3 120, Lp 60, k 0.05
+     - 95.19
+     - 1.38
+     - 88.8 to 91.8 deg, 3.32 dB, 14.5 dB
+     - 86.7 to 88.1 deg, 3.91 dB, 12.1 dB
+     - 88.3 to 92.4 deg, 3.14 dB, 17.3 dB
+   * - W1 40, W2 15, W3 120, Lp 50, k 0.05
+     - 96.52
+     - 1.32
+     - 90.3 to 92.2 deg, 3.36 dB, 15.8 dB
+     - 87.4 to 88.0 deg, 4.15 dB, 13.4 dB
+     - 89.7 to 92.6 deg, 3.13 dB, 18.7 dB
+   * - W1 50, W2 15, W3 150, Lp 40, k 0.05
+     - 95.86
+     - 1.37
+     - 88.7 to 92.1 deg, 3.97 dB, 14.8 dB
+     - 87.6 to 88.5 deg, 4.61 dB, 12.5 dB
+     - 87.7 to 92.4 deg, 3.67 dB, 17.2 dB
+   * - W1 50, W2 15, W3 120, Lp 60, k 0.1
+     - 95.68
+     - 1.08
+     - 89.7 to 92.5 deg, 3.26 dB, 14.4 dB
+     - 87.4 to 88.7 deg, 3.95 dB, 11.9 dB
+     - 89.2 to 93.2 deg, 3.08 dB, 17.4 dB
+   * - W1 50, W2 20, W3 150, Lp 40, k 0.05
+     - 94.28
+     - none
+     - extraction pass unmet: 19.155 times the tolerance after three passes
+     - not simulated
+     - not simulated
+   * - W1 50, W2 20, W3 120, Lp 60, k 0.05
+     - 95.41
+     - 1.29
+     - 89.4 to 91.7 deg, 3.17 dB, 14.2 dB
+     - 86.8 to 87.7 deg, 3.98 dB, 11.8 dB
+     - 89.3 to 92.6 deg, 2.97 dB, 17.1 dB
+   * - W1 40, W2 15, W3 130, Lp 50, k 0.1
+     - 95.62
+     - 1.37
+     - 89.6 to 92.4 deg, 3.56 dB, 15.9 dB
+     - 87.7 to 88.7 deg, 4.40 dB, 13.7 dB
+     - 88.5 to 92.3 deg, 3.23 dB, 18.5 dB
+   * - W1 40, W2 15, W3 100, Lp 50, k 0.1
+     - 95.69
+     - 1.03
+     - 90.8 to 92.0 deg, 3.27 dB, 15.8 dB
+     - 86.8 to 88.1 deg, 3.96 dB, 13.1 dB
+     - 90.5 to 93.3 deg, 3.09 dB, 18.6 dB
+   * - W1 40, W2 15, W3 110, Lp 50, k 0.1
+     - 96.03
+     - 1.13
+     - 90.0 to 92.4 deg, 3.53 dB, 15.7 dB
+     - 87.3 to 87.9 deg, 4.40 dB, 13.4 dB
+     - 89.4 to 93.1 deg, 3.27 dB, 18.9 dB
+   * - W1 40, W2 15, W3 120, Lp 50, k 0.1
+     - 96.21
+     - 1.28
+     - 90.1 to 92.2 deg, 3.41 dB, 15.7 dB
+     - 87.3 to 88.0 deg, 4.26 dB, 13.4 dB
+     - 89.5 to 92.7 deg, 3.13 dB, 18.7 dB
+   * - W1 40, W2 15, W3 140, Lp 50, k 0.1
+     - 95.5
+     - none
+     - extraction pass unmet: 1.875 times the tolerance after three passes
+     - not simulated
+     - not simulated
+   * - W1 35, W2 15, W3 120, Lp 50, k 0.1
+     - 96.44
+     - 1.28
+     - 90.3 to 92.6 deg, 3.69 dB, 16.8 dB
+     - 87.5 to 88.3 deg, 4.56 dB, 14.5 dB
+     - 89.5 to 92.7 deg, 3.21 dB, 19.7 dB
+   * - W1 45, W2 15, W3 120, Lp 50, k 0.1
+     - 96.21
+     - 1.23
+     - 90.1 to 91.9 deg, 3.39 dB, 14.9 dB
+     - 87.0 to 87.7 deg, 4.04 dB, 12.5 dB
+     - 89.5 to 92.8 deg, 3.20 dB, 18.1 dB
+   * - W1 40, W2 12, W3 120, Lp 50, k 0.1
+     - 96.27
+     - 1.29
+     - 90.3 to 92.4 deg, 3.40 dB, 15.8 dB
+     - 87.4 to 88.3 deg, 4.15 dB, 13.4 dB
+     - 89.4 to 92.7 deg, 3.20 dB, 18.8 dB
+   * - W1 40, W2 18, W3 120, Lp 50, k 0.1
+     - 96.88
+     - 1.06
+     - 90.7 to 92.6 deg, 3.48 dB, 15.6 dB
+     - 87.6 to 88.3 deg, 4.37 dB, 13.3 dB
+     - 90.3 to 93.2 deg, 3.08 dB, 18.6 dB
+   * - W1 40, W2 15, W3 120, Lp 40, k 0.1
+     - 96.91
+     - 1.13
+     - 90.8 to 91.9 deg, 3.56 dB, 15.4 dB
+     - 86.7 to 88.3 deg, 4.11 dB, 12.9 dB
+     - 90.3 to 93.0 deg, 3.34 dB, 18.7 dB
+   * - W1 40, W2 15, W3 120, Lp 55, k 0.1
+     - 96.11
+     - 1.40
+     - 90.2 to 92.1 deg, 3.34 dB, 15.6 dB
+     - 87.2 to 88.1 deg, 4.18 dB, 13.3 dB
+     - 89.5 to 92.4 deg, 2.95 dB, 18.5 dB
+   * - W1 40, W2 15, W3 120, Lp 50, k 0.15
+     - 96.09
+     - 1.27
+     - 90.2 to 92.2 deg, 3.43 dB, 15.5 dB
+     - 87.2 to 87.9 deg, 4.33 dB, 13.2 dB
+     - 89.6 to 92.7 deg, 3.09 dB, 18.6 dB
+   * - W1 40, W2 15, W3 130, Lp 50, k 0.05
+     - 95.52
+     - 1.43
+     - 89.6 to 92.3 deg, 3.49 dB, 16.0 dB
+     - 87.7 to 88.7 deg, 4.29 dB, 13.8 dB
+     - 88.5 to 92.1 deg, 3.22 dB, 18.5 dB
+   * - W1 40, W2 15, W3 140, Lp 50, k 0.1, C3 by M3
+     - 95.5
+     - none
+     - extraction pass unmet: 3.914 times the tolerance after three passes
+     - not simulated
+     - not simulated
+
+Of the 216 points of the grid, 94 could not be sized (the refinement drove C3 to zero, or C3 fell under two 2 um MIMs in series). On the extracted netlist the model read 1 to 3 deg high, as in the comparison above, and the best points of the grid needed a C3 that could not be drawn. Two points stopped at the extraction pass's bound, one of them with M3 forming C3 alone, because the wiring at X follows M3's width.
+
+The chosen point is the best of the extracted runs: W1 40 um (20 fingers of 2 um in one row), W2 15.04 um (8 fingers of 1.88 um), W3 120 um (60 fingers of 2 um in three rows), a 60 pH coil at each port, k = 0.1 and a target of 95.05 deg. The refinement took 4 steps and moved L1 from 117.30 to 107.27 pH and L2 from 54.68 to 58.48 pH. C2 is a 4.84 um MIM (35.94 fF) and C3 one 2.62 um MIM (10.70 fF), because M3's own capacitance and 26 fF of wiring at X form most of C3. The port coils are at the top of the grid's range, and the points with 60 pH and 120 um of M3 lead both stages. Note that ``make annotate`` from the allowance, run in the committed tree, does not retrace the study's passes, so the committed figures below differ from the study's row for this point by up to 0.8 deg.
 
 Sign-off figures
 ----------------
 
-The figures below are those of ``make test`` on a clean clone, run by ``.ci/run`` with an empty HOME on two cores (``taskset -c 0,1``), on the extracted rc netlist with the route inductance at the ports. The sizes have had no extraction pass, and the rows that are missed are listed in ``signoff/pending``.
+The figures below are those of three whole runs of ``signoff run signoff/bit90.toml`` on the committed sizes and layout, each with its own ``--out`` folder, on the extracted rc netlist with the route inductance and the coils of the testbench. Each gave SIGNOFF OPEN with only the leakage row open (its dc bench is not built yet). DRC, LVS, extraction, the comparison of committed and built sizes and the three planted faults passed in each.
 
-.. list-table::
+.. list-table:: Sign-off figures, least to greatest over the three runs
    :header-rows: 1
 
    * - row
@@ -122,38 +545,33 @@ The figures below are those of ``make test`` on a clean clone, run by ``.ci/run`
      - ff_cold
    * - phase_min (deg)
      - at least 84
-     - 78.64
-     - 71.44
-     - 80.57
+     - 89.40 to 89.49
+     - 87.25 to 87.32
+     - 88.42 to 88.52
    * - phase_max (deg)
      - at most 96
-     - 91.28
-     - 81.28
-     - 93.11
+     - 92.32 to 92.57
+     - 88.87 to 89.14
+     - 92.04 to 92.26
    * - insertion_loss (dB)
      - at most 5
-     - 8.54
-     - 9.12
-     - 7.97
+     - 3.47 to 3.53
+     - 4.28 to 4.34
+     - 3.03 to 3.09
    * - return_loss_in (dB)
      - at least 10
-     - 9.52
-     - 9.87
-     - 9.50
+     - 15.96 to 16.06
+     - 13.70 to 13.82
+     - 18.64 to 18.69
    * - return_loss_out (dB)
      - at least 10
-     - 9.54
-     - 9.89
-     - 9.51
+     - 16.55 to 16.65
+     - 14.36 to 14.48
+     - 19.23 to 19.29
 
-The Monte Carlo row gave 0 of 40 samples within the phase window, the leakage row has no bench yet, and the area is 644 um2 against the stretch goal of 1500 um2. The stages took 0 s (sizes), 2 s (views), 1 s (Tcl suite) and 71 s (sign-off), of which DRC took 23 s, the specification 50 s and the faults 19 s. The faults were not simulated, because the row that each must break already fails.
+The Monte Carlo row (40 fixed-seed samples at tt and 1.08 V) gave a share of 1 in each run, and in the first run the samples spanned 88.80 to 91.66 deg, at most 3.61 dB of insertion loss and at least 16.3 dB of return loss. The area is 685 um² against the stretch goal of 1500 um².
 
-Layout
-------
-
-``layout/bit90.tcl`` draws the cell with the kit's device generators and writes ``build/gds/bit90.gds``, and ``layout/finish_gds.py`` adds EXTBlock over the rppd bodies. The cell is 24.96 um by 26.15 um (644 um2). C3 sits on a VSS bar along the bottom with C2 above it, M3 (three rows of 25 fingers), M2 and M1 are stacked to their right, each in a ptap ring tied to VSS, and the rppd feeds and the inverter lie along the top. IN and OUT enter on TopMetal2 from opposite sides, and MID and X on TopMetal2 from the left. Extraction adds 32.8 fF from X to VSS (about 20 fF of it between the contact stripes of M3's fingers), 5.2 fF from IN to OUT and from MID to X, and about 2 fF from each RF port to VSS.
-
-The script cannot yet draw a C3 MIM much smaller than today's. With the node capacitances of the first extraction entered into ``design/bit90.tcl``, the sizer asks for a 2.14 um C3 and the script stops, because the X tower no longer fits on C3's top plate. The extraction pass needs this fixed first.
+The worst margins are 3.25 deg on phase_min (ss_hot), 3.43 deg on phase_max (tt), 0.67 dB on insertion loss (ss_hot) and 3.70 dB on return loss (ss_hot). Between the three runs phase_min moved by at most 0.10 deg and phase_max by at most 0.27 deg, so phase_min keeps 16 times and phase_max 6 times twice its spread. Eight further runs of ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on the same layout gave no wider spread. Magic's extraction still joins a few nodes of X differently from run to run (the capacitor and resistor values are the same), and on the point that the study tried before this one, eight such runs moved phase_min by up to 0.38 deg and phase_max by up to 0.53 deg. The wiring resistance that the landings removed had spread the phase by 0.7 deg before.
 
 rtps3 interface
 ---------------
