@@ -152,7 +152,7 @@ The extracted netlist and the schematic differ by wiring only, and the sizer rea
 
 Each net's pieces are joined through the extracted resistors, and every extracted capacitor is wiring, because the device capacitances are in the models of the per-finger devices. The reader stops on a missing net, a short between named nets, an element or value it cannot read and a port that reaches no switch pin. The figure at X is compared with a hand sum of the extracted capacitors on X (``backannotate_today_x_by_hand``), and the resistances with an independent iteration (``backannotate_today_resistance_by_iteration``).
 
-``make annotate`` runs at most three passes of size, views, extraction and back-annotation, counted in ``node_pass``. It stops when no key moved by more than its tolerance, and then keeps the values that sized the extracted layout, so that a clean clone sizes the committed ``design/sizes/bit90.tcl`` again without a layout (the ``[[rebuilt]]`` check). Three extractions of one layout gave every key exactly, so the tolerance is set by effect: a quarter of the 0.7 deg that the phase rows once moved between extractions, converted by 0.32 deg/fF, 0.8 deg/ohm and 0.4 deg/pH, which is 0.55 fF, 0.22 ohm and 0.44 pH. Reaching the third pass without meeting it is a failure. From the allowance, the committed point met it at the third pass (64.5, 2.8 and 0.28 times the tolerance), so ``design/bit90.tcl`` holds pass 2.
+``make annotate`` runs at most three passes of size, views, extraction and back-annotation, counted in ``node_pass``. It stops when no key moved by more than its tolerance, and then keeps the values that sized the extracted layout, so that a clean clone sizes the committed ``design/sizes/bit90.tcl`` again without a layout (the ``[[rebuilt]]`` check). Three extractions of one layout gave every key exactly, so the tolerance is set by effect: a quarter of the 0.7 deg that the phase rows once moved between extractions, converted by 0.32 deg/fF, 0.8 deg/ohm and 0.4 deg/pH, which is 0.55 fF, 0.22 ohm and 0.44 pH. Reaching the third pass without meeting it is a failure. From the allowance, the committed point met it at the third pass (53.1, 2.4 and 0.18 times the tolerance), so ``design/bit90.tcl`` holds pass 2.
 
 Layout
 ------

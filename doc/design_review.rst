@@ -186,7 +186,7 @@ One reviewer read the plan and the issue that closes bit90 after extraction, bef
      - medium
      - A stop tolerance under the spread between extractions of one layout makes the loop reach its three-pass bound with the last draw deciding C3.
      - The tolerance comes from the measured repeatability of the back-annotated figures and from their effect on phase. Reaching the bound without meeting it fails.
-     - ``backannotate_tolerance_by_effect``, ``backannotate_tolerance_edges``, ``backannotate_largest_change`` and ``backannotate_writer_pass_bound``. ``make annotate`` from the allowance met the tolerance at the third pass (64.5, 2.8 and then 0.28 times the tolerance).
+     - ``backannotate_tolerance_by_effect``, ``backannotate_tolerance_edges``, ``backannotate_largest_change`` and ``backannotate_writer_pass_bound``. ``make annotate`` from the allowance met the tolerance at the third pass for the chosen point (53.1, 2.4 and then 0.18 times the tolerance). Three points of the study reached the bound and are recorded as such.
 
 Review of the changed plan for closing bit90
 --------------------------------------------
@@ -211,7 +211,7 @@ The plan as changed for D1 to D5 (device form, extraction pass, joint refinement
      - high
      - The extracted wiring resistance was in no model: 5.9 ohm from each of IN and OUT to M1's fingers (4.9 ohm of it in one element at the port), 6.2 ohm on MID, against 22 ohm of on resistance in M1. Scaling it by 0.1 moved phase_min by +4.1, +5.5 and +3.2 deg, and it set the spread between extractions.
      - The back-annotation reports the resistance from each port to its switch fingers, the lossy model places it in series with the switches, and the layout lands each port on a stack over its whole bus (IN 1.7, MID 2.0 and X 1.0 ohm).
-     - ``backannotate_resistance_*``, ``backannotate_mim_pin_left_out`` and ``backannotate_today_resistance_by_iteration`` (the five resistances against an independent iteration). Three whole sign-offs of the chosen point moved phase_min by at most 0.04 deg and phase_max by at most 0.10 deg.
+     - ``backannotate_resistance_*``, ``backannotate_mim_pin_left_out`` and ``backannotate_today_resistance_by_iteration`` (the five resistances against an independent iteration). Three whole sign-offs of the chosen point moved phase_min by at most 0.10 deg and phase_max by at most 0.27 deg.
    * - E3
      - high
      - A tolerance of 0.01 fF, the writing resolution, is worth 0.003 deg of phase, so the loop would end on rounding and reach its bound.
@@ -226,12 +226,12 @@ The plan as changed for D1 to D5 (device form, extraction pass, joint refinement
      - medium
      - phase_max moved about twice as much as phase_min between extractions of one layout (1.2 against 0.6 deg), so one margin of 1.4 deg for both rows was too small.
      - The study keeps a margin on each row (1.4 deg on phase_min, 2.6 deg on phase_max, 0.25 dB on loss, 0.5 dB on return loss) and scores the least of the margins divided by these. The chosen point's spread is measured by three whole sign-offs.
-     - ``make study``, and the three sign-offs of ``doc/design.rst`` (Sign-off figures): margins of 3.5 deg on phase_min and 3.7 deg on phase_max against spreads of 0.04 and 0.10 deg.
+     - ``make study``, and the three sign-offs of ``doc/design.rst`` (Sign-off figures): margins of 3.25 deg on phase_min and 3.43 deg on phase_max against spreads of 0.10 and 0.27 deg.
 
 Random draw of the review
 -------------------------
 
-At the review of the extraction pass, ten perturbations of the sizes of that time (M1 15, M2 10 and M3 75 fingers, no port coils) were drawn with the seed 20261220 and simulated on the schematic at tt. The issue gives their outcome and two of the figures, which are repeated here. The four that broke no row are cases of ``tests/cases/survivors.tcl`` that expect a row to break on the lossy model of the committed sizes. None does, so each is a listed miss. The last column gives each survivor's figures on the extracted netlist of the chosen point (phase_min to phase_max, insertion loss and the lower return loss at tt, ss_hot and ff_cold), made by ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on a copy of the tree with the perturbed sizes file and its views. The unperturbed point gives 89.42 to 92.21 deg, 3.55 dB and 15.9 dB at tt, 87.53 to 88.52 deg, 4.39 dB and 13.7 dB at ss_hot, and 88.39 to 92.12 deg, 3.24 dB and 18.5 dB at ff_cold.
+At the review of the extraction pass, ten perturbations of the sizes of that time (M1 15, M2 10 and M3 75 fingers, no port coils) were drawn with the seed 20261220 and simulated on the schematic at tt. The issue gives their outcome and two of the figures, which are repeated here. The four that broke no row are cases of ``tests/cases/survivors.tcl`` that expect a row to break on the lossy model of the committed sizes. None does, so each is a listed miss. The last column gives each survivor's figures on the extracted netlist of the chosen point (phase_min to phase_max, insertion loss and the lower return loss at tt, ss_hot and ff_cold), made by ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on a copy of the tree with the perturbed sizes file and its views. The unperturbed point gives 89.40 to 92.57 deg, 3.53 dB and 16.1 dB at tt, 87.25 to 89.14 deg, 4.34 dB and 13.8 dB at ss_hot, and 88.42 to 92.26 deg, 3.09 dB and 18.7 dB at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -264,22 +264,22 @@ At the review of the extraction pass, ten perturbations of the sizes of that tim
    * - control inverter nmos at half width
      - not given
      - no row broken (``survivors_inverter_nmos_half``)
-     - the same figures as the unperturbed point
+     - 89.58 to 92.07 deg, 3.41 dB, 15.8 dB; 87.32 to 88.60 deg, 4.23 dB, 13.6 dB; 88.62 to 91.83 deg, 2.97 dB, 18.6 dB
    * - k at 0.5 times
      - phase +0.5 deg
      - no row broken (``survivors_k_half``)
-     - 91.45 to 94.54 deg, 3.54 dB, 15.9 dB; 89.77 to 91.19 deg, 4.38 dB, 13.6 dB; 90.38 to 94.36 deg, 3.26 dB, 17.9 dB
+     - 91.46 to 94.65 deg, 3.44 dB, 16.0 dB; 89.53 to 91.57 deg, 4.26 dB, 13.7 dB; 90.45 to 94.26 deg, 3.01 dB, 17.0 dB
    * - k at 0.8 times
      - phase +0.2 deg
      - no row broken (``survivors_k_point_eight``)
-     - 90.27 to 93.26 deg, 3.55 dB, 15.9 dB; 88.46 to 89.71 deg, 4.39 dB, 13.7 dB; 89.23 to 93.12 deg, 3.24 dB, 18.5 dB
+     - 90.28 to 93.26 deg, 3.46 dB, 16.0 dB; 88.21 to 89.97 deg, 4.27 dB, 13.7 dB; 89.30 to 92.94 deg, 3.02 dB, 18.6 dB
    * - gate resistors at 1.4 times their length
      - not given
      - no row broken (``survivors_gate_resistors_longer``)
-     - 88.64 to 91.90 deg, 3.66 dB, 15.4 dB; 86.70 to 88.34 deg, 4.50 dB, 13.4 dB; 87.67 to 91.73 deg, 3.25 dB, 17.6 dB
+     - 88.69 to 91.87 deg, 3.57 dB, 15.3 dB; 86.50 to 88.55 deg, 4.38 dB, 13.3 dB; 87.78 to 91.54 deg, 3.12 dB, 17.6 dB
    * - C3 MIM side 0.7 times
      - not built, the layout stopped
      - could not be built
      - the layout now draws a C3 down to a 2 um MIM and two MIMs in series (``layout_range_smallest_one_c3``)
 
-The extracted figures under longer gate resistors move by up to 0.8 deg, which the lossy model does not show (0.03 deg). The longer resistors move the routes around them, so the change is the layout's, not the resistors'.
+The extracted figures under longer gate resistors move by up to 0.8 deg, which the lossy model does not show (0.03 deg), and those under the smaller inverter nmos by up to 0.5 deg, where the model shows nothing. Both devices move the routes around them in the drawn cell, so these changes are the layout's, not the devices'. The two k cases raise the phase by 1 to 2 deg, as the model says, and stay inside the window.
