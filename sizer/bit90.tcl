@@ -68,15 +68,6 @@ proc ::gieps::bit90::size {design kit limits} {
         set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length]
     }
 
-    # gate leakage of the switches that are on in either state
-    set bound [dict get [::gieps::inputs::limit $limits leakage] max]
-    foreach {state width} [list "D = 1 (M1, M2)" [expr {$m1_w + $m2_w}] "D = 0 (M3)" $m3_w] {
-        if {$width * $leak > $bound} {
-            error [format "gate leakage with %s on is %.1f nA, over the %g nA of the leakage row" \
-                $state [expr {$width * $leak}] $bound]
-        }
-    }
-
     # joint refinement from the closed form, the MIMs less what the model already holds
     # With c3_form switch there is no C3 MIM, and M3's width is solved in place of C3.
     set form3 [::gieps::inputs::word $design c3_form]
@@ -87,8 +78,8 @@ proc ::gieps::bit90::size {design kit limits} {
     set model [model $design $kit "" $widths $annotated]
     dict set model l1 [dict get $form l1]
     dict set model l2 [dict get $form l2]
-    set coff_ff [expr {[$in $kit coff_ff_per_um above 0] * 1e-15}]
-    set cj_ff [expr {[$in $kit cj_ff_per_um above 0] * 1e-15}]
+    set coff_ff [expr {$coff * 1e-15}]
+    set cj_ff [expr {$cj * 1e-15}]
     dict set model c2 [expr {max(0.1 * [dict get $form c2], [dict get $form c2] - ($coff_ff + $cj_ff) * $m2_w \
         - [dict get $model c_mid])}]
     set held [expr {2.0 * $cj_ff * $m2_w + [dict get $model c_mid] + [dict get $model c_x]}]
@@ -108,6 +99,15 @@ proc ::gieps::bit90::size {design kit limits} {
     }
     foreach name {l1 c2 c3 l2} {
         set $name [dict get $refined $name]
+    }
+
+    # gate leakage of the switches that are on in either state
+    set bound [dict get [::gieps::inputs::limit $limits leakage] max]
+    foreach {state width} [list "D = 1 (M1, M2)" [expr {$m1_w + $m2_w}] "D = 0 (M3)" $m3_w] {
+        if {$width * $leak > $bound} {
+            error [format "gate leakage with %s on is %.1f nA, over the %g nA of the leakage row" \
+                $state [expr {$width * $leak}] $bound]
+        }
     }
 
     # capacitors, C3 as two MIMs in series where one would fall under the generator's 2 um

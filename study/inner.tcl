@@ -26,31 +26,10 @@ proc ::inner::text_to {path text} {
     close $channel
 }
 
-proc ::inner::value {text} {
-    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
-        error "not a value: $text"
-    }
-    set scale [dict get {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} \
-        [string tolower $suffix]]
-    return [expr {double($number) * $scale}]
-}
-
-# Magic names a piece NET__suffix or NET, and leaves some unnamed (net_3_015_22_7,
-# a_12_n40#), which belong to whatever net resistors join them to
-proc ::inner::net_of {node} {
-    set cut [string first __ $node]
-    if {$cut > 0} {
-        return [string range $node 0 [expr {$cut - 1}]]
-    }
-    if {$cut == 0 || [regexp {^(net|a|w)_[0-9n_]+#?$} $node]} {
-        return ""
-    }
-    return $node
-}
-
-proc ::inner::node_name {text} {
-    return [regexp {^[A-Za-z0-9_][^\s=]*$} $text]
-}
+# values and piece names as the back-annotation reads them
+interp alias {} ::inner::value {} ::gieps::backannotate::value
+interp alias {} ::inner::net_of {} ::gieps::backannotate::net_of
+interp alias {} ::inner::node_name {} ::gieps::backannotate::node_name
 
 # Reads the cell's subcircuit. Returns the physical lines, and for each logical
 # line inside the cell its kind and fields.

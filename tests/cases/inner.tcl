@@ -2,6 +2,8 @@
 
 source [file join $::harness::root study inner.tcl]
 
+namespace eval ::inner_cases {}
+
 set ladder [::inner::text_of [file join $::harness::root tests fixtures inner ladder.spice]]
 set ladder_sums {IN 2.5e-12 OUT 9e-12 MID 4.6e-12 X 13e-12 VSS 6.6e-12}
 
@@ -193,11 +195,8 @@ check inner_wires_of_run {
     refuses {::inner::wires_of [file join $folder run] $deck} "*includes no build/models/bit90.spice"
 }
 
-# Today's layout, built and simulated here at tt and ss_hot, with the inner sums
-# inserted. Sign-off cannot see them, so the case stays a listed miss while a phase
-# row moves by more than 1 deg.
-check inner_phase_within_1_deg {
-    set folder [scratch inner_today]
+# today's layout, built and simulated in the folder at tt and ss_hot, with the inner sums inserted
+proc ::inner_cases::today {folder rule} {
     set root $::harness::root
     if {[catch {exec make -C $root --no-print-directory views > [file join $folder make.log] 2>@1}]} {
         error "make views failed, see $folder/make.log"
@@ -207,7 +206,13 @@ check inner_phase_within_1_deg {
     catch {exec signoff sim signoff/bit90.toml sp --corner tt,ss_hot --samples 0 \
         --out [file join $folder run] > [file join $folder sim.log] 2>@1}
     cd $here
-    set result [::inner::study [file join $folder run] [file join $folder study]]
+    return [::inner::study [file join $folder run] [file join $folder study] $rule]
+}
+
+# Sign-off cannot see the inner route inductance, so the case is listed as a miss whenever a
+# phase row moves by 1 deg or more.
+check inner_phase_within_1_deg {
+    set result [::inner_cases::today [scratch inner_today] spread]
     set corners {}
     set moves {}
     foreach row [dict get $result rows] {
@@ -361,17 +366,7 @@ check inner_rule_garbled {
 # each alone, at tt and ss_hot. A bound from above, and a listed miss while any phase
 # row moves by 1 deg or more.
 check inner_lumped_phase_within_1_deg {
-    set folder [scratch inner_lumped]
-    set root $::harness::root
-    if {[catch {exec make -C $root --no-print-directory views > [file join $folder make.log] 2>@1}]} {
-        error "make views failed, see $folder/make.log"
-    }
-    set here [pwd]
-    cd $root
-    catch {exec signoff sim signoff/bit90.toml sp --corner tt,ss_hot --samples 0 \
-        --out [file join $folder run] > [file join $folder sim.log] 2>@1}
-    cd $here
-    set result [::inner::study [file join $folder run] [file join $folder study] lumped]
+    set result [::inner_cases::today [scratch inner_lumped] lumped]
     set runs {}
     set moves {}
     foreach row [dict get $result rows] {
