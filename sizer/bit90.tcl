@@ -68,6 +68,9 @@ proc ::gieps::bit90::size {design kit limits} {
         set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length]
     }
 
+    # gate leakage of the switches that are on in either state
+    leakage $m1_w $m2_w $m3_w $leak $limits
+
     # joint refinement from the closed form, the MIMs less what the model already holds
     # With c3_form switch there is no C3 MIM, and M3's width is solved in place of C3.
     set form3 [::gieps::inputs::word $design c3_form]
@@ -96,19 +99,12 @@ proc ::gieps::bit90::size {design kit limits} {
         foreach name {m1 m2 m3} {
             set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length]
         }
+        leakage $m1_w $m2_w $m3_w $leak $limits
     }
     foreach name {l1 c2 c3 l2} {
         set $name [dict get $refined $name]
     }
 
-    # gate leakage of the switches that are on in either state
-    set bound [dict get [::gieps::inputs::limit $limits leakage] max]
-    foreach {state width} [list "D = 1 (M1, M2)" [expr {$m1_w + $m2_w}] "D = 0 (M3)" $m3_w] {
-        if {$width * $leak > $bound} {
-            error [format "gate leakage with %s on is %.1f nA, over the %g nA of the leakage row" \
-                $state [expr {$width * $leak}] $bound]
-        }
-    }
 
     # capacitors, C3 as two MIMs in series where one would fall under the generator's 2 um
     set c2_mim [expr {$c2 * 1e15}]
@@ -217,4 +213,14 @@ proc ::gieps::bit90::sizes_figures {design kit sizes} {
     return [corner_figures $design $kit $widths $annotated [expr {[dict get $sizes l1_ph] * 1e-12}] \
         [expr {[dict get $sizes l2_ph] * 1e-12}] \
         [expr {[::gieps::mapping::mim_value [dict get $sizes c2_mim_w_um] $kit] * 1e-15}] $c3]
+}
+
+proc ::gieps::bit90::leakage {m1_w m2_w m3_w leak limits} {
+    set bound [dict get [::gieps::inputs::limit $limits leakage] max]
+    foreach {state width} [list "D = 1 (M1, M2)" [expr {$m1_w + $m2_w}] "D = 0 (M3)" $m3_w] {
+        if {$width * $leak > $bound} {
+            error [format "gate leakage with %s on is %.1f nA, over the %g nA of the leakage row" \
+                $state [expr {$width * $leak}] $bound]
+        }
+    }
 }
