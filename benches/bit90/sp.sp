@@ -21,12 +21,17 @@ XLp2 p2 out ind l={bit90_lp} q={bit90_q} f0={bit90_f0}
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
+* reference impedance of the Touchstone files that wrs2p writes
+.csparam Rbase = 50
+
 .control
 sp lin 15 57g 64g
 wrdata sp_d0.txt S_2_1 S_1_1 S_2_2
+wrs2p bit90_d0.s2p
 alterparam d = 1
 reset
 sp lin 15 57g 64g
 wrdata sp_d1.txt S_2_1 S_1_1 S_2_2
+wrs2p bit90_d1.s2p
 .endc
 .end
