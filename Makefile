@@ -73,3 +73,10 @@ study:
 	tclsh study/bit90.tcl top study/model.txt 12 > build/study/points.txt
 	grep -v '^#' study/neighbourhood.txt >> build/study/points.txt
 	tclsh study/bit90.tcl extract build/study/points.txt study/extracted.txt 7
+
+# plots of the datasheet from the sp runs of a sign-off (RUN is its --out folder); needs gnuplot
+RUN ?= build/signoff/bit90
+.PHONY: plots
+plots:
+	tclsh doc/plots/bit90_data.tcl $(RUN) build/plots
+	gnuplot -e "data='build/plots'" doc/plots/bit90.gp
