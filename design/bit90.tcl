@@ -5,7 +5,7 @@ set kit ihp-sg13g2
 
 # requirement
 set f0_ghz 60
-set phase_deg 95.05
+set phase_deg 94.74
 set z0_ohm 50
 
 # design choices
@@ -15,7 +15,7 @@ set q 15
 set lp_ph 60
 set w1_um 40
 set w2_um 15
-set w3_um 120
+set w3_um 80
 set finger_um 2
 # C3 as MIMs (one, or two in series), or formed by M3 alone with its width solved
 set c3_form mim
@@ -37,41 +37,41 @@ set rb_w_um 0.5
 # The gate keys came in at 0 after pass 2, so until the next pass the RF keys to VSS still hold the
 # capacitance to the gates.
 set node_pass 2
-set in_ff 4.48
-set out_ff 3.36
-set mid_ff 3.34
-set x_ff 26.25
-set in_out_ff 8.72
-set mid_x_ff 4.21
-set in_mid_ff 0.10
-set out_mid_ff 1.16
-set in_x_ff 0.00
-set out_x_ff 0.15
-set g1_ff 7.60
-set g2_ff 5.10
-set g3_ff 29.01
-set in_g1_ff 2.65
+set in_ff 4.40
+set out_ff 3.39
+set mid_ff 3.51
+set x_ff 21.11
+set in_out_ff 8.26
+set mid_x_ff 5.43
+set in_mid_ff 0.67
+set out_mid_ff 0.90
+set in_x_ff 0.04
+set out_x_ff 0.56
+set g1_ff 8.64
+set g2_ff 6.09
+set g3_ff 18.14
+set in_g1_ff 2.64
 set out_g1_ff 1.82
-set mid_g1_ff 0.00
-set x_g1_ff 0.00
-set in_g2_ff 0.01
+set mid_g1_ff 0.02
+set x_g1_ff 0.01
+set in_g2_ff 0.00
 set out_g2_ff 0.05
-set mid_g2_ff 1.64
-set x_g2_ff 0.75
-set in_g3_ff 0.01
-set out_g3_ff 0.03
-set mid_g3_ff 0.07
-set x_g3_ff 7.82
-set g1_g2_ff 0.51
-set g1_g3_ff 0.01
-set g2_g3_ff 1.57
+set mid_g2_ff 1.62
+set x_g2_ff 0.97
+set in_g3_ff 0.00
+set out_g3_ff 0.02
+set mid_g3_ff 0.02
+set x_g3_ff 4.44
+set g1_g2_ff 0.86
+set g1_g3_ff 0.00
+set g2_g3_ff 1.94
 set lw_in_ph 1.25
-set lw_out_ph 1.00
-set lw_mid_ph 5.73
-set lw_x_ph 3.97
+set lw_out_ph 2.66
+set lw_mid_ph 5.05
+set lw_x_ph 3.98
 set lw_vss_ph 0.00
 set r_in_ohm 1.30
-set r_out_ohm 1.36
-set r_mid_ohm 2.76
-set r_x_ohm 1.09
-set r_vss_ohm 0.67
+set r_out_ohm 1.59
+set r_mid_ohm 2.78
+set r_x_ohm 0.86
+set r_vss_ohm 0.54

@@ -2,12 +2,17 @@
 
 namespace eval ::gieps::figures {
     variable limits [file join $::gieps::root signoff bit90.limits.toml]
+
+    # bisection of the p1db deck, which must run the same bracket (dBm)
+    variable p1db_bracket {-5 25}
+    variable p1db_steps 6
 }
 
 proc ::gieps::figures::run {bench folder} {
     switch -- $bench {
         sp { return [sp $folder] }
-        default { error "bench $bench is not known (known: sp)" }
+        p1db { return [p1db $folder] }
+        default { error "bench $bench is not known (known: sp, p1db)" }
     }
 }
 
@@ -124,4 +129,119 @@ proc ::gieps::figures::sp {folder} {
         return_loss_in_db [format %.3f [tcl::mathfunc::min {*}$return_in]] \
         return_loss_out_db [format %.3f [tcl::mathfunc::min {*}$return_out]] \
         phase_ok $ok]
+}
+
+# points of the p1db deck, one a line: state, small or step, available input power (dBm), gain (dB)
+proc ::gieps::figures::read_points {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set points [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $text]
+        if {[llength $fields] != 4} {
+            error "$path:$number: expected 4 fields, found [llength $fields]"
+        }
+        lassign $fields state kind power gain
+        if {$state ni {0 1}} {
+            error "$path:$number: state $state is neither 0 nor 1"
+        }
+        if {$kind ni {small step}} {
+            error "$path:$number: point $kind is neither small nor step"
+        }
+        foreach field [list $power $gain] {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path:$number: not a number: $field"
+            }
+        }
+        dict lappend points $state [list $kind $power $gain]
+    }
+    if {[dict size $points] == 0} {
+        error "$path holds no points"
+    }
+    return $points
+}
+
+# The deck's bisection is replayed, so a step that is not the middle of the bracket left by
+# the steps before it fails. The 1 dB point lies between the last step below 1 dB of
+# compression and the last step at or above it, and a search without both fails.
+proc ::gieps::figures::compression_point {state points} {
+    variable p1db_bracket
+    variable p1db_steps
+    lassign $p1db_bracket low high
+
+    set small [lsearch -all -inline -index 0 $points small]
+    set steps [lsearch -all -inline -index 0 $points step]
+    if {[llength $small] != 1} {
+        error "state $state has [llength $small] small-signal points, expected 1"
+    }
+    if {[llength $steps] == 0 || [llength $steps] > $p1db_steps} {
+        error "state $state has [llength $steps] bisection steps, expected 1 to $p1db_steps"
+    }
+    lassign [lindex $small 0] - small_power small_gain
+    if {$small_power >= $low} {
+        error "state $state: the small-signal point at $small_power dBm is not below the search from $low dBm"
+    }
+
+    set below {}
+    set above {}
+    set number 0
+    foreach point $steps {
+        incr number
+        lassign $point - power gain
+        set middle [expr {($low + $high) / 2.0}]
+        if {abs($power - $middle) > 1e-3} {
+            error "state $state, step $number: $power dBm, where the bisection of $low to $high dBm gives $middle dBm"
+        }
+        set compression [expr {$small_gain - $gain}]
+        if {$compression >= 1.0} {
+            set high $power
+            set above [list $power $compression]
+        } else {
+            set low $power
+            set below [list $power $compression]
+        }
+    }
+
+    lassign $p1db_bracket first last
+    if {[llength $above] == 0} {
+        error "state $state does not compress by 1 dB within the search from $first to $last dBm"
+    }
+    if {[llength $below] == 0} {
+        error "state $state compresses by 1 dB or more at every step, so its 1 dB point lies below the steps of the search from $first to $last dBm"
+    }
+    lassign $below power_below compression_below
+    lassign $above power_above compression_above
+    return [expr {$power_below + (1.0 - $compression_below) * ($power_above - $power_below)
+        / ($compression_above - $compression_below)}]
+}
+
+# bit90: input 1 dB compression at 60 GHz of each state, and the lower of the two
+proc ::gieps::figures::p1db {folder} {
+    set path [file join $folder p1db.txt]
+    set points [read_points $path]
+
+    set result {}
+    set levels {}
+    foreach state {0 1} {
+        if {![dict exists $points $state]} {
+            error "$path holds no points of state $state"
+        }
+        set level [compression_point $state [dict get $points $state]]
+        lappend result p1db_d${state}_dbm [format %.3f $level]
+        lappend levels $level
+    }
+    lappend result p1db_dbm [format %.3f [tcl::mathfunc::min {*}$levels]]
+    return $result
 }

@@ -2,7 +2,8 @@
 # design study of bit90
 #   tclsh study/bit90.tcl model OUT SHARES      grid on the lossy model, in SHARES processes
 #   tclsh study/bit90.tcl top MODEL COUNT       the best points of the grid, one to a line
-#   tclsh study/bit90.tcl extract POINTS OUT SHARES   each point sized, laid out, extracted and simulated
+#   tclsh study/bit90.tcl extract POINTS OUT SHARES ?CONFIG CORNERS?
+#                                               each point sized, laid out, extracted and simulated
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root sizer]
 package require gieps
@@ -10,6 +11,7 @@ package require gieps
 namespace eval ::study {
     variable root $::root
     variable corners {tt ss_hot ff_cold}
+    variable config signoff/bit90.toml
 
     # margin each row must keep, in its own unit: twice the spread of the phase rows between
     # extractions of one layout, and a quarter and a half dB on loss and return loss
@@ -210,6 +212,7 @@ proc ::study::extract_point {point folder} {
 
 proc ::study::extract_round {folder} {
     variable corners
+    variable config
     set log [file join $folder study.log]
     if {[catch {exec make -C $folder --no-print-directory annotate >> $log 2>@1}]} {
         return [dict create status "annotation failed, see $log"]
@@ -217,7 +220,7 @@ proc ::study::extract_round {folder} {
     set start [pwd]
     cd $folder
     try {
-        catch {exec signoff sim signoff/bit90.toml sp --corner [join $corners ,] --samples 0 \
+        catch {exec signoff sim $config sp --corner [join $corners ,] --samples 0 \
             --out build/study -j 1 > build/study.txt 2>@1}
     } finally {
         cd $start
@@ -294,10 +297,13 @@ proc ::study::extract_share {points index count} {
 
 proc ::study::extract {points out shares} {
     variable root
+    variable config
+    variable corners
     set count [llength [read_points $points]]
     set channels {}
     for {set index 0} {$index < $shares} {incr index} {
-        lappend channels [open [list | tclsh [file join $root study bit90.tcl] extract-share $points $index $shares 2>@1] r]
+        lappend channels [open [list | tclsh [file join $root study bit90.tcl] extract-share $points $index $shares \
+            $config [join $corners ,] 2>@1] r]
     }
     set rows [dict create]
     foreach channel $channels {
@@ -334,7 +340,11 @@ if {[file normalize $::argv0] eq [file normalize [info script]]} {
                 ::study::model_share [lindex $argv 1] [lindex $argv 2]
             }
             extract {
-                if {[llength $argv] != 4} {error "usage: study/bit90.tcl extract POINTS OUT SHARES"}
+                if {[llength $argv] ni {4 6}} {error "usage: study/bit90.tcl extract POINTS OUT SHARES ?CONFIG CORNERS?"}
+                if {[llength $argv] == 6} {
+                    set ::study::config [lindex $argv 4]
+                    set ::study::corners [split [lindex $argv 5] ,]
+                }
                 ::study::extract {*}[lrange $argv 1 3]
             }
             top {
@@ -342,6 +352,8 @@ if {[file normalize $::argv0] eq [file normalize [info script]]} {
                 puts -nonewline [::study::top {*}[lrange $argv 1 2]]
             }
             extract-share {
+                set ::study::config [lindex $argv 4]
+                set ::study::corners [split [lindex $argv 5] ,]
                 ::study::extract_share {*}[lrange $argv 1 3]
             }
             default {

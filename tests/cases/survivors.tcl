@@ -1,6 +1,6 @@
 # perturbations of the committed sizes that broke no row in the review's random draw
-# Each case expects some row of the specification to break on the lossy model at some corner. None
-# does, so each is a listed miss: the rows cannot see these changes.
+# Each case expects some row of the specification to break on the lossy model at some corner. A case
+# under which no row breaks is a listed miss: the rows cannot see that change.
 
 namespace eval ::survivors {}
 
