@@ -129,7 +129,7 @@ The refinement solves a nodal model of the cell and its testbench (``sizer/nodal
 
 In the solve the model is lossless: the coils have no resistance, an on switch is a short and the gate feeds are open. Newton steps with a finite-difference Jacobian move L1, C2, C3 and L2 from the closed form until, at 60 GHz, each state is matched (the imaginary part of S11/S21, which is zero exactly when S11 is for a lossless symmetric two-port), the relative phase equals the target and the two states have equal phase slopes. A step that would drive an element to zero is halved, at most ten times. The loop stops with an error after 20 steps, and the sizes file records the count. The committed point took 5 steps. With every parasitic at zero it returns the closed form to 1e-6 (``refine_bare_returns_closed_form``).
 
-The same model with each corner's figures, the coils' resistance for Q = 15, the switches' on resistance, the wiring resistance, the gate feeds and the MIMs scaled by the kit's cap_wcs (1.1) or cap_bcs (0.9) gives the band figures only. At one point it agrees with an ngspice run of the same network within 0.2 deg and 0.2 dB (``refine_lossy_against_ngspice``). Against the kit's devices it was compared on the sizes committed before the study (W1 30, W2 20 and W3 150 um, no port coils, k = 0.05). Without wiring it gave 84.0 to 94.3 deg, 5.53 dB and 13.2 dB at tt against 84.05 to 94.02 deg, 5.45 dB and 13.6 dB from ``signoff sim signoff/bit90.toml sp --schematic``, and within 0.8 deg and 0.1 dB at ss_hot and ff_cold. With the extracted wiring it reads about 2 deg high at tt, 3 deg at ss_hot and 1.5 deg at ff_cold against the extracted netlist, because the wiring resistance is distributed over the fingers there and lumped here. At the chosen point the model reads 91.52 to 93.35 deg at tt, 89.64 to 90.11 deg at ss_hot and 90.12 to 93.05 deg at ff_cold, against 89.40 to 92.57, 87.25 to 89.14 and 88.42 to 92.26 deg after extraction, and 0.6 dB less insertion loss. The study therefore ranks points on the model and chooses on the extracted netlist.
+The same model with each corner's figures, the coils' resistance for Q = 15, the switches' on resistance, the wiring resistance, the gate feeds and the MIMs scaled by the kit's cap_wcs (1.1) or cap_bcs (0.9) gives the band figures only. At one point it agrees with an ngspice run of the same network within 0.2 deg and 0.2 dB (``refine_lossy_against_ngspice``). Against the kit's devices it was compared on the sizes committed before the study (W1 30, W2 20 and W3 150 um, no port coils, k = 0.05). Without wiring it gave 84.0 to 94.3 deg, 5.53 dB and 13.2 dB at tt against 84.05 to 94.02 deg, 5.45 dB and 13.6 dB from ``signoff sim signoff/bit90.toml sp --schematic``, and within 0.8 deg and 0.1 dB at ss_hot and ff_cold. With the extracted wiring it reads about 2 deg high at tt, 3 deg at ss_hot and 1.5 deg at ff_cold against the extracted netlist, because the wiring resistance is distributed over the fingers there and lumped here. At the chosen point the model reads 91.20 to 91.97 deg at tt, 86.40 to 88.11 deg at ss_hot and 91.11 to 93.89 deg at ff_cold, against 90.15 to 91.47, 85.60 to 86.63 and 90.32 to 93.22 deg after extraction, and 0.3 to 0.4 dB less insertion loss. The study therefore ranks points on the model and chooses on the extracted netlist.
 
 Extraction pass
 ---------------
@@ -152,7 +152,7 @@ The extracted netlist and the schematic differ by wiring only, and the sizer rea
 
 Each net's pieces are joined through the extracted resistors, and every extracted capacitor is wiring, because the device capacitances are in the models of the per-finger devices. The reader stops on a missing net, a short between named nets, an element or value it cannot read and a port that reaches no switch pin. The figure at X is compared with a hand sum of the extracted capacitors on X (``backannotate_today_x_by_hand``), and the resistances with an independent iteration (``backannotate_today_resistance_by_iteration``).
 
-``make annotate`` runs at most three passes of size, views, extraction and back-annotation, counted in ``node_pass``. It stops when no key moved by more than its tolerance, and then keeps the values that sized the extracted layout, so that a clean clone sizes the committed ``design/sizes/bit90.tcl`` again without a layout (the ``[[rebuilt]]`` check). Three extractions of one layout gave every key exactly, so the tolerance is set by effect: a quarter of the 0.7 deg that the phase rows once moved between extractions, converted by 0.32 deg/fF, 0.8 deg/ohm and 0.4 deg/pH, which is 0.55 fF, 0.22 ohm and 0.44 pH. Reaching the third pass without meeting it is a failure. From the allowance, the committed point met it at the third pass (53.1, 2.4 and 0.18 times the tolerance), so ``design/bit90.tcl`` holds pass 2.
+``make annotate`` runs at most three passes of size, views, extraction and back-annotation, counted in ``node_pass``. It stops when no key moved by more than its tolerance, and then keeps the values that sized the extracted layout, so that a clean clone sizes the committed ``design/sizes/bit90.tcl`` again without a layout (the ``[[rebuilt]]`` check). Three extractions of one layout gave every key exactly, so the tolerance is set by effect: a quarter of the 0.7 deg that the phase rows once moved between extractions, converted by 0.32 deg/fF, 0.8 deg/ohm and 0.4 deg/pH, which is 0.55 fF, 0.22 ohm and 0.44 pH. Reaching the third pass without meeting it is a failure. From the allowance, the committed point met it at the third pass (33.3, 1.6 and 0.12 times the tolerance), so ``design/bit90.tcl`` holds pass 2.
 
 Layout
 ------
@@ -175,7 +175,7 @@ Layout
      - 1.43
      - 0.99
 
-The floor is set by the fingers' own contacts and Via1 cuts (about 0.8 ohm on IN and OUT). The landings added about 3.4 fF from the RF nets to ground and 1.5 fF from IN to OUT, and made the cell 2 um taller. With the committed sizes the cell covers 685 um² by sign-off's bounding box, against the 1500 um² stretch row.
+The floor is set by the fingers' own contacts and Via1 cuts (about 0.8 ohm on IN and OUT). The landings added about 3.4 fF from the RF nets to ground and 1.5 fF from IN to OUT, and made the cell 2 um taller. With the committed sizes the cell covers 711 um² by sign-off's bounding box, against the 1500 um² stretch row.
 
 The script draws every size that the design file's bounds allow: each switch from half to twice the first layout's width (M1 15 to 60 um, M2 10 to 40 um, M3 75 to 300 um) and M3 down to 20 um, C2 and C3 from a 2 um MIM to twice the first layout's capacitance, and C3 as one MIM, two in series or none. ``signoff run signoff/bit90.toml --only drc,lvs`` passed DRC and LVS once on each of the three sizes files of ``tests/cases/layout_range/`` (smallest: 8, 5 and 10 fingers, C2 at 2 um, C3 as two 2 um MIMs; the first layout's sizes; largest: 30, 20 and 150 fingers of 2 um, both MIMs at twice the capacitance), each as ``design/sizes/bit90.tcl`` in a copy of the tree after ``make views``, with the landings in place. This is a run of the sign-off on design variants, not a test of its checks. ``tests/cases/layout_range.tcl`` draws these files and others with Magic and checks that each GDS and routes file is written.
 
@@ -191,27 +191,27 @@ Extraction gives resistance and capacitance only. The layout script writes ``bui
      - port segments (pH)
      - inner segments (pH)
    * - IN
-     - 1.24
+     - 1.25
      - 4.41
    * - OUT
-     - 1.00
-     - 4.12
+     - 2.66
+     - 3.47
    * - MID
-     - 5.65
-     - 1.47
+     - 5.10
+     - 1.35
    * - X
-     - 3.95
-     - 9.68
+     - 3.99
+     - 13.78
    * - VSS
      - 0
-     - 6.45
+     - 9.53
 
 Route inductance inside the cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The inner segments are in no testbench and the sizer does not compensate them, because the signed-off netlist cannot hold them. ``tclsh study/inner.tcl RUNDIR OUTDIR [RULE]`` inserts them into the extracted netlist of a ``signoff sim`` run and simulates the sp testbench again, without and with them. With the rule ``spread``, every resistor of a net gets an inductor in proportion to its resistance, scaled so that the path of least resistance from the port to the farthest device terminal carries the net's inner sum. With the rule ``lumped``, each net's inner sum is one inductor between its port node and the rest of the net, which is a bound, because the inner sums are the longest path of each net. The spread rule puts much of the inductance on contacts and vias, which have little, so the truth lies between the two.
 
-.. list-table:: Change of the sp figures with the inner route inductance, committed layout (inner sums IN 4.41, OUT 4.12, MID 1.47, X 9.68, VSS 6.45 pH)
+.. list-table:: Change of the sp figures with the inner route inductance, committed layout (inner sums IN 4.41, OUT 3.47, MID 1.35, X 13.78, VSS 9.53 pH)
    :header-rows: 1
 
    * - rule, nets
@@ -221,55 +221,55 @@ The inner segments are in no testbench and the sizer does not compensate them, b
      - phase_max ss_hot (deg)
      - insertion loss tt, ss_hot (dB)
    * - without (sign-off's figures)
-     - 89.40
-     - 92.57
-     - 87.25
-     - 89.14
-     - 3.53, 4.34
+     - 90.15
+     - 91.47
+     - 85.60
+     - 86.63
+     - 3.13, 4.00
    * - spread, all
-     - -0.54
-     - -0.47
-     - -0.60
-     - -0.44
-     - +0.03, +0.03
+     - -0.28
+     - -0.11
+     - -0.17
+     - -0.28
+     - +0.00, +0.00
    * - lumped, all
-     - -17.35
-     - -10.68
-     - -18.18
-     - -10.75
-     - +2.77, +2.57
+     - -25.55
+     - -12.78
+     - -24.54
+     - -13.49
+     - +4.65, +4.30
    * - lumped, VSS
-     - -9.64
-     - -9.48
-     - -11.81
-     - -10.30
-     - +2.02, +2.07
+     - -17.22
+     - -14.00
+     - -18.41
+     - -14.70
+     - +3.56, +3.62
    * - lumped, X
-     - -9.27
-     - -7.74
-     - -10.17
-     - -7.30
-     - +0.68, +0.60
+     - -13.82
+     - -10.92
+     - -13.96
+     - -10.37
+     - +1.09, +0.98
    * - lumped, MID
-     - +0.56
-     - +0.71
-     - +0.56
-     - +0.67
-     - +0.02, +0.03
+     - +0.48
+     - +0.61
+     - +0.52
+     - +0.47
+     - +0.02, +0.02
    * - lumped, IN
-     - -0.13
-     - +0.41
-     - +0.11
-     - +0.78
-     - -0.09, -0.11
+     - -0.11
+     - +0.46
+     - +0.51
+     - +0.30
+     - -0.08, -0.11
    * - lumped, OUT
-     - -0.14
-     - +0.36
+     - -0.11
+     - +0.33
+     - +0.38
      - +0.08
-     - +0.69
-     - -0.09, -0.11
+     - -0.07, -0.09
 
-The runs were ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot --samples 0 --out RUNDIR`` and ``tclsh study/inner.tcl RUNDIR OUTDIR spread`` and ``lumped`` on the committed layout. The spread rule stays under 1 deg (``inner_phase_within_1_deg``). The lumped rule moves phase_min by up to 18 deg, VSS and X most, and ``inner_lumped_phase_within_1_deg`` is a listed miss with these figures. The ground return and the path from X to M3 and C3 are therefore the inner paths to keep short. Both cases build their own views and run, so their figures follow the layout.
+The runs were ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot --samples 0 --out RUNDIR`` and ``tclsh study/inner.tcl RUNDIR OUTDIR spread`` and ``lumped`` on the committed layout. The spread rule stays under 1 deg (``inner_phase_within_1_deg``). The lumped rule moves phase_min by up to 26 deg, VSS and X most, and ``inner_lumped_phase_within_1_deg`` is a listed miss with these figures. M3 now stands in one row of 40 fingers, which lengthens the X bus and the ground return, so the ground return and the path from X to M3 and C3 are the inner paths to shorten next. Both cases build their own views and run, so their figures follow the layout.
 
 Design study
 ------------
@@ -526,14 +526,23 @@ A point's score is the least, over the corners and rows, of its margin divided b
      - not simulated
      - not simulated
 
-Of the 216 points of the grid, 94 could not be sized (the refinement drove C3 to zero, or C3 fell under two 2 um MIMs in series). On the extracted netlist the model read 1 to 3 deg high, as in the comparison above, and the best points of the grid needed a C3 that could not be drawn. Two points stopped at the extraction pass's bound, one of them with M3 forming C3 alone, because the wiring at X follows M3's width.
+Of the 216 points of the grid, 94 could not be sized (the refinement drove C3 to zero, or C3 fell under two 2 um MIMs in series). On the extracted netlist the model read 1 to 3 deg high, as in the comparison above, and the two best points of the grid needed a C3 that could not be drawn. Four points stopped at the extraction pass's bound, one of them with M3 forming C3 alone, because the wiring at X follows M3's width.
 
-The chosen point is the best of the extracted runs: W1 40 um (20 fingers of 2 um in one row), W2 15.04 um (8 fingers of 1.88 um), W3 120 um (60 fingers of 2 um in three rows), a 60 pH coil at each port, k = 0.1 and a target of 95.05 deg. The refinement took 4 steps and moved L1 from 117.30 to 107.27 pH and L2 from 54.68 to 58.48 pH. C2 is a 4.84 um MIM (35.94 fF) and C3 one 2.62 um MIM (10.70 fF), because M3's own capacitance and 26 fF of wiring at X form most of C3. The port coils are at the top of the grid's range, and the points with 60 pH and 120 um of M3 lead both stages. Note that ``make annotate`` from the allowance, run in the committed tree, does not retrace the study's passes, so the committed figures below differ from the study's row for this point by up to 0.8 deg.
+The best of these runs (W1 40 um, W2 15 um, W3 120 um, 60 pH port coils, k = 0.1) met every row at the three corners of the specification with at least 3.2 deg of phase margin, but missed the phase rows by about 2 deg at two corner crossings, where the MIMs and the transistors take opposite corners (``doc/corners.rst``). A third stage ran seven points on the extracted netlist at the three corners and the four crossings, with each target centred over all seven, and wrote ``study/crossings.txt``:
+
+.. code-block:: sh
+
+   tclsh study/bit90.tcl extract study/crossing_points.txt study/crossings.txt 7 \
+       signoff/bit90_crossings.toml tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ss_hot_rc_bcs,ff_cold_rc_wcs
+
+Five of the seven met every row at every corner, and the first study's point did not.
+
+The chosen point is the one of those five that keeps the most margin at the corners of the specification: W1 40 um (20 fingers of 2 um in one row), W2 15.04 um (8 fingers of 1.88 um), W3 80 um (40 fingers of 2 um in one row), a 60 pH coil at each port, k = 0.1 and a target of 94.74 deg. The refinement took 5 steps and moved L1 from 116.84 to 107.93 pH and L2 from 54.93 to 58.55 pH. C2 is a 4.73 um MIM (34.29 fF) and C3 a 4.905 um MIM (36.89 fF). Over the seven corners its phase spans 85.27 to 95.04 deg, against 82.12 to 98.24 deg for the first study's point, and the lossy model shows the same narrowing at M3 = 80 um. It keeps less margin at the corners of the specification than the first study's point (1.6 against 3.2 deg on phase_min), which still exceeds twice the 0.7 deg that extractions of one layout once spread. Note that ``make annotate`` from the allowance, run in the committed tree, does not retrace the study's passes, so the committed figures below differ from the study's row for this point by up to 0.2 deg.
 
 Sign-off figures
 ----------------
 
-The figures below are those of three whole runs of ``signoff run signoff/bit90.toml`` on the committed sizes and layout, each with its own ``--out`` folder, on the extracted rc netlist with the route inductance and the coils of the testbench. Each gave SIGNOFF OPEN with only the leakage row open (its dc bench is not built yet). DRC, LVS, extraction, the comparison of committed and built sizes and the three planted faults passed in each.
+The figures below are those of three whole runs of ``signoff run signoff/bit90.toml`` on the committed sizes and layout, each with its own ``--out`` folder, on the extracted rc netlist with the route inductance and the coils of the testbench. Each ended in SIGNOFF PASS: DRC, LVS, extraction, every row of the specification, the comparison of committed and built sizes and the three planted faults passed. The first run was pinned to two cores (``taskset -c 0,1``) and took 86 s, of which the specification took 75 s.
 
 .. list-table:: Sign-off figures, least to greatest over the three runs
    :header-rows: 1
@@ -545,33 +554,43 @@ The figures below are those of three whole runs of ``signoff run signoff/bit90.t
      - ff_cold
    * - phase_min (deg)
      - at least 84
-     - 89.40 to 89.49
-     - 87.25 to 87.32
-     - 88.42 to 88.52
+     - 90.09 to 90.15
+     - 85.60 to 85.68
+     - 90.25 to 90.32
    * - phase_max (deg)
      - at most 96
-     - 92.32 to 92.57
-     - 88.87 to 89.14
-     - 92.04 to 92.26
+     - 91.47 to 91.58
+     - 86.60 to 86.63
+     - 93.22 to 93.30
    * - insertion_loss (dB)
      - at most 5
-     - 3.47 to 3.53
-     - 4.28 to 4.34
-     - 3.03 to 3.09
+     - 3.13 to 3.16
+     - 4.00 to 4.02
+     - 2.86 to 2.88
    * - return_loss_in (dB)
      - at least 10
-     - 15.96 to 16.06
-     - 13.70 to 13.82
-     - 18.64 to 18.69
+     - 16.10 to 16.16
+     - 13.26 to 13.31
+     - 18.07 to 18.13
    * - return_loss_out (dB)
      - at least 10
-     - 16.55 to 16.65
-     - 14.36 to 14.48
-     - 19.23 to 19.29
+     - 16.64 to 16.70
+     - 13.79 to 13.85
+     - 17.57 to 17.62
+   * - leakage at -40 C and 125 C (nA)
+     - at most 100
+     - 1.66, 4.55
+     - 0.21, 0.52
+     - 12.01, 33.55
+   * - p1db (dBm, stretch)
+     - at least 5
+     - 8.66
+     - 8.18
+     - 8.58
 
-The Monte Carlo row (40 fixed-seed samples at tt and 1.08 V) gave a share of 1 in each run, and in the first run the samples spanned 88.80 to 91.66 deg, at most 3.61 dB of insertion loss and at least 16.3 dB of return loss. The area is 685 um² against the stretch goal of 1500 um².
+The Monte Carlo row (40 fixed-seed samples at tt and 1.08 V) gave a share of 1 in each run, and in the first run the samples spanned 89.41 to 90.68 deg, with at most 3.28 dB of insertion loss and at least 16.3 dB of return loss. The area is 711 um² against the stretch goal of 1500 um².
 
-The worst margins are 3.25 deg on phase_min (ss_hot), 3.43 deg on phase_max (tt), 0.67 dB on insertion loss (ss_hot) and 3.70 dB on return loss (ss_hot). Between the three runs phase_min moved by at most 0.10 deg and phase_max by at most 0.27 deg, so phase_min keeps 16 times and phase_max 6 times twice its spread. Eight further runs of ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on the same layout gave no wider spread. Magic's extraction still joins a few nodes of X differently from run to run (the capacitor and resistor values are the same), and on the point that the study tried before this one, eight such runs moved phase_min by up to 0.38 deg and phase_max by up to 0.53 deg. The wiring resistance that the landings removed had spread the phase by 0.7 deg before.
+The worst margins are 1.60 deg on phase_min (ss_hot), 2.70 deg on phase_max (ff_cold), 0.98 dB on insertion loss (ss_hot) and 3.26 dB on return loss (ss_hot). Between the three runs phase_min moved by at most 0.09 deg and phase_max by at most 0.11 deg, and eight further runs of ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on the same layout moved them by at most 0.10 and 0.13 deg. Each phase row therefore keeps at least eight times twice its spread, and more than twice the 0.7 deg that extractions of one layout spread before the landings. Magic's extraction still joins a few nodes of X differently from run to run (the capacitor and resistor values are the same), and on the first study's point eight such runs had moved phase_min by up to 0.38 deg and phase_max by up to 0.53 deg.
 
 rtps3 interface
 ---------------

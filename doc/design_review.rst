@@ -66,7 +66,7 @@ First review
      - medium
      - CI time, with P1dB swept in 1 dB steps and sign-off run twice.
      - P1dB by bisection, one sign-off per block, 20 minutes per block on 2 cores.
-     - The stage times printed by ``make test``. The P1dB bench is not built yet.
+     - The stage times printed by ``make test``. The P1dB bench bisects in 6 steps a state (``p1db_*`` cases), and a whole sign-off with it took 86 s on two cores.
    * - R11
      - low
      - The coupling-sense test could not fail, because reversing k moves the phase whichever way the pair is wound.
@@ -186,7 +186,7 @@ One reviewer read the plan and the issue that closes bit90 after extraction, bef
      - medium
      - A stop tolerance under the spread between extractions of one layout makes the loop reach its three-pass bound with the last draw deciding C3.
      - The tolerance comes from the measured repeatability of the back-annotated figures and from their effect on phase. Reaching the bound without meeting it fails.
-     - ``backannotate_tolerance_by_effect``, ``backannotate_tolerance_edges``, ``backannotate_largest_change`` and ``backannotate_writer_pass_bound``. ``make annotate`` from the allowance met the tolerance at the third pass for the chosen point (53.1, 2.4 and then 0.18 times the tolerance). Three points of the study reached the bound and are recorded as such.
+     - ``backannotate_tolerance_by_effect``, ``backannotate_tolerance_edges``, ``backannotate_largest_change`` and ``backannotate_writer_pass_bound``. ``make annotate`` from the allowance met the tolerance at the third pass for the chosen point (33.3, 1.6 and then 0.12 times the tolerance). Three points of the study reached the bound and are recorded as such.
 
 Review of the changed plan for closing bit90
 --------------------------------------------
@@ -211,7 +211,7 @@ The plan as changed for D1 to D5 (device form, extraction pass, joint refinement
      - high
      - The extracted wiring resistance was in no model: 5.9 ohm from each of IN and OUT to M1's fingers (4.9 ohm of it in one element at the port), 6.2 ohm on MID, against 22 ohm of on resistance in M1. Scaling it by 0.1 moved phase_min by +4.1, +5.5 and +3.2 deg, and it set the spread between extractions.
      - The back-annotation reports the resistance from each port to its switch fingers, the lossy model places it in series with the switches, and the layout lands each port on a stack over its whole bus (IN 1.7, MID 2.0 and X 1.0 ohm).
-     - ``backannotate_resistance_*``, ``backannotate_mim_pin_left_out`` and ``backannotate_today_resistance_by_iteration`` (the five resistances against an independent iteration). Three whole sign-offs of the chosen point moved phase_min by at most 0.10 deg and phase_max by at most 0.27 deg.
+     - ``backannotate_resistance_*``, ``backannotate_mim_pin_left_out`` and ``backannotate_today_resistance_by_iteration`` (the five resistances against an independent iteration). Three whole sign-offs of the chosen point moved phase_min by at most 0.09 deg and phase_max by at most 0.11 deg.
    * - E3
      - high
      - A tolerance of 0.01 fF, the writing resolution, is worth 0.003 deg of phase, so the loop would end on rounding and reach its bound.
@@ -226,12 +226,12 @@ The plan as changed for D1 to D5 (device form, extraction pass, joint refinement
      - medium
      - phase_max moved about twice as much as phase_min between extractions of one layout (1.2 against 0.6 deg), so one margin of 1.4 deg for both rows was too small.
      - The study keeps a margin on each row (1.4 deg on phase_min, 2.6 deg on phase_max, 0.25 dB on loss, 0.5 dB on return loss) and scores the least of the margins divided by these. The chosen point's spread is measured by three whole sign-offs.
-     - ``make study``, and the three sign-offs of ``doc/design.rst`` (Sign-off figures): margins of 3.25 deg on phase_min and 3.43 deg on phase_max against spreads of 0.10 and 0.27 deg.
+     - ``make study``, and the three sign-offs of ``doc/design.rst`` (Sign-off figures): margins of 1.60 deg on phase_min and 2.70 deg on phase_max against spreads of 0.09 and 0.11 deg. The crossings of ``doc/corners.rst`` later moved the point to a narrower M3, which keeps less margin here and meets every row at the crossings.
 
 Random draw of the review
 -------------------------
 
-At the review of the extraction pass, ten perturbations of the sizes of that time (M1 15, M2 10 and M3 75 fingers, no port coils) were drawn with the seed 20261220 and simulated on the schematic at tt. The issue gives their outcome and two of the figures, which are repeated here. The four that broke no row are cases of ``tests/cases/survivors.tcl`` that expect a row to break on the lossy model of the committed sizes. None does, so each is a listed miss. The last column gives each survivor's figures on the extracted netlist of the chosen point (phase_min to phase_max, insertion loss and the lower return loss at tt, ss_hot and ff_cold), made by ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on a copy of the tree with the perturbed sizes file and its views. The unperturbed point gives 89.40 to 92.57 deg, 3.53 dB and 16.1 dB at tt, 87.25 to 89.14 deg, 4.34 dB and 13.8 dB at ss_hot, and 88.42 to 92.26 deg, 3.09 dB and 18.7 dB at ff_cold.
+At the review of the extraction pass, ten perturbations of the sizes of that time (M1 15, M2 10 and M3 75 fingers, no port coils) were drawn with the seed 20261220 and simulated on the schematic at tt. The issue gives their outcome and two of the figures, which are repeated here. The four that broke no row are cases of ``tests/cases/survivors.tcl`` that expect a row to break on the lossy model of the committed sizes. Three are listed misses, because no row breaks. At the chosen point the lossy model breaks phase_max with k at half its value, so that case passes. The last column gives each survivor's figures on the extracted netlist of the chosen point (phase_min to phase_max, insertion loss and the lower return loss at tt, ss_hot and ff_cold), made by ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on a copy of the tree with the perturbed sizes file and its views. The unperturbed point gives 90.15 to 91.47 deg, 3.13 dB and 16.1 dB at tt, 85.60 to 86.63 deg, 4.00 dB and 13.3 dB at ss_hot, and 90.32 to 93.22 deg, 2.86 dB and 17.6 dB at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -264,22 +264,22 @@ At the review of the extraction pass, ten perturbations of the sizes of that tim
    * - control inverter nmos at half width
      - not given
      - no row broken (``survivors_inverter_nmos_half``)
-     - 89.58 to 92.07 deg, 3.41 dB, 15.8 dB; 87.32 to 88.60 deg, 4.23 dB, 13.6 dB; 88.62 to 91.83 deg, 2.97 dB, 18.6 dB
+     - 90.09 to 91.60 deg, 3.17 dB, 16.2 dB; 85.70 to 86.60 deg, 4.03 dB, 13.3 dB; 90.25 to 93.31 deg, 2.88 dB, 17.6 dB
    * - k at 0.5 times
      - phase +0.5 deg
-     - no row broken (``survivors_k_half``)
-     - 91.46 to 94.65 deg, 3.44 dB, 16.0 dB; 89.53 to 91.57 deg, 4.26 dB, 13.7 dB; 90.45 to 94.26 deg, 3.01 dB, 17.0 dB
+     - no row broken at the draw; at the chosen point the lossy model breaks phase_max (96.19 deg at ff_cold), so ``survivors_k_half`` passes, while the extracted netlist stays inside (95.52 deg)
+     - 92.21 to 93.94 deg, 3.12 dB, 16.1 dB; 88.30 to 89.04 deg, 3.98 dB, 13.2 dB; 92.31 to 95.52 deg, 2.87 dB, 17.5 dB
    * - k at 0.8 times
      - phase +0.2 deg
      - no row broken (``survivors_k_point_eight``)
-     - 90.28 to 93.26 deg, 3.46 dB, 16.0 dB; 88.21 to 89.97 deg, 4.27 dB, 13.7 dB; 89.30 to 92.94 deg, 3.02 dB, 18.6 dB
+     - 90.92 to 92.60 deg, 3.16 dB, 16.2 dB; 86.79 to 87.55 deg, 4.02 dB, 13.3 dB; 91.04 to 94.24 deg, 2.88 dB, 17.7 dB
    * - gate resistors at 1.4 times their length
      - not given
      - no row broken (``survivors_gate_resistors_longer``)
-     - 88.69 to 91.87 deg, 3.57 dB, 15.3 dB; 86.50 to 88.55 deg, 4.38 dB, 13.3 dB; 87.78 to 91.54 deg, 3.12 dB, 17.6 dB
+     - 90.10 to 91.43 deg, 3.13 dB, 16.1 dB; 85.56 to 86.58 deg, 4.00 dB, 13.2 dB; 90.27 to 93.17 deg, 2.85 dB, 17.6 dB
    * - C3 MIM side 0.7 times
      - not built, the layout stopped
      - could not be built
      - the layout now draws a C3 down to a 2 um MIM and two MIMs in series (``layout_range_smallest_one_c3``)
 
-The extracted figures under longer gate resistors move by up to 0.8 deg, which the lossy model does not show (0.03 deg), and those under the smaller inverter nmos by up to 0.5 deg, where the model shows nothing. Both devices move the routes around them in the drawn cell, so these changes are the layout's, not the devices'. The two k cases raise the phase by 1 to 2 deg, as the model says, and stay inside the window.
+The extracted figures under longer gate resistors and under the smaller inverter nmos move by at most 0.1 deg, within the spread between extractions, as the lossy model says. On the first study's point the longer resistors had moved them by up to 0.8 deg, through the routes around them. The two k cases raise the phase by 1 to 2.3 deg, as the model says, and stay inside the window on the extracted netlist.

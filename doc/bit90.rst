@@ -1,0 +1,220 @@
+bit90 datasheet
+===============
+
+bit90 is the 90 deg bit of a 57 to 64 GHz passive phase shifter on IHP SG13G2, a cross-coupled bridged-T after "A 57-to-64-GHz 0.094-mm² 5-bit Passive Phase Shifter in 65-nm CMOS", Section II-B. The cell holds three sg13_lv_nmos switches, two cap_cmim capacitors, three rppd gate feeds and a control inverter. The coupled coil pair L1, the shunt coil L2 and a series coil at each port are placed around the cell as lumped coils with a Q of 15, and are not part of the signed-off cell. The figures below are those of the extracted cell with these coils.
+
+Circuit and states
+------------------
+
+L1 runs from IN and OUT to MID, L2 from X to ground, and each port coil from the 50 ohm port to IN or OUT. M1 bridges IN and OUT, M2 joins MID to X with C2 across it, and M3 shorts X to ground with C3 across it. D drives M1 and M2 through 10 kohm each, and the inverter drives M3 through its own 10 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - D
+     - M1, M2
+     - M3
+     - network
+   * - 0
+     - off
+     - on
+     - the lagging state: MID sees C2 to ground, and the off capacitance of M1 bridges the ports
+   * - 1
+     - on
+     - off
+     - the leading state: IN and OUT are joined, and L2 and C3 resonate open at X
+
+The relative phase is the phase of S21 with D = 1 minus its phase with D = 0, about +90 deg.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - role
+   * - IN, OUT
+     - RF ports, 50 ohm through the port coils, each joined to one coil of the L1 pair
+   * - MID
+     - centre of the L1 pair
+   * - X
+     - top of L2
+   * - D
+     - control, 1 (VDD) selects the leading state
+   * - VDD, VSS
+     - supply of the control inverter (1.2 V), and ground
+
+Elements and devices
+--------------------
+
+The values come from ``design/sizes/bit90.tcl``, written by ``bin/gieps size bit90`` from ``design/bit90.tcl`` after the extraction pass (``make annotate``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+     - device
+   * - L1 (each coil of the pair), k
+     - 107.93 pH, 0.1
+     - testbench coil, Q = 15
+   * - L2
+     - 58.55 pH
+     - testbench coil, Q = 15
+   * - port coils
+     - 60 pH
+     - testbench coils, Q = 15
+   * - M1
+     - 40 um
+     - 20 fingers of 2 um by 0.13 um, one row
+   * - M2
+     - 15.04 um
+     - 8 fingers of 1.88 um by 0.13 um, one row
+   * - M3
+     - 80 um
+     - 40 fingers of 2 um by 0.13 um, one row
+   * - C2
+     - 34.29 fF
+     - cap_cmim, 4.73 um square
+   * - C3
+     - 36.89 fF
+     - cap_cmim, 4.905 um square
+   * - gate feeds
+     - 10 kohm
+     - rppd, 0.5 um by 19.415 um
+   * - inverter
+     - minimum
+     - sg13_lv_nmos 0.3 um and sg13_lv_pmos 0.5 um, 0.13 um long
+
+Specification
+-------------
+
+The figures are those of a whole sign-off, ``signoff run signoff/bit90.toml``, on commit f46f0b8, which ended in SIGNOFF PASS. Two further runs on the same commit gave the same figures within 0.11 deg, 0.03 dB of loss and 0.06 dB of return loss (``doc/design.rst``, Sign-off figures). Each figure is taken over 57 to 64 GHz and both states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt (27 C, 1.2 V)
+     - ss_hot (125 C, 1.08 V)
+     - ff_cold (-40 C, 1.32 V)
+   * - relative phase, lowest (deg)
+     - at least 84
+     - 90.15
+     - 85.60
+     - 90.32
+   * - relative phase, highest (deg)
+     - at most 96
+     - 91.47
+     - 86.63
+     - 93.22
+   * - insertion loss, worst state (dB)
+     - at most 5
+     - 3.13
+     - 4.00
+     - 2.86
+   * - input return loss, worst state (dB)
+     - at least 10
+     - 16.10
+     - 13.26
+     - 18.07
+   * - output return loss, worst state (dB)
+     - at least 10
+     - 16.64
+     - 13.79
+     - 17.57
+   * - control leakage at -40 C and 125 C (nA)
+     - at most 100
+     - 1.66, 4.55
+     - 0.21, 0.52
+     - 12.01, 33.55
+   * - input P1dB at 60 GHz, lower state (dBm)
+     - at least 5 (stretch)
+     - 8.66
+     - 8.18
+     - 8.58
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+   * - Monte Carlo, share of 40 samples within 84 to 96 deg at tt and 1.08 V
+     - at least 0.9
+     - 1 (89.41 to 90.68 deg over the samples)
+   * - area, bounding box of the cell (um²)
+     - at most 1500 (stretch)
+     - 711
+
+The ss_hot and ff_cold corners also set the MIMs to their worst and best case (cap_wcs, cap_bcs). Four crossings of these ranges, run outside the sign-off, meet every row as well (``doc/corners.rst``): over all seven corners the relative phase spans 85.27 to 95.04 deg and the insertion loss is at most 4.00 dB.
+
+Band
+----
+
+The plots show the first of the three runs at its three corners, made by ``make plots RUN=DIR`` (``doc/plots/bit90_data.tcl`` and ``doc/plots/bit90.gp``), where DIR is the run's ``--out`` folder. Dashed lines are the limits.
+
+.. image:: plots/bit90_phase.png
+   :alt: relative phase over 57 to 64 GHz at tt, ss_hot and ff_cold
+
+.. image:: plots/bit90_loss.png
+   :alt: insertion loss of each state over 57 to 64 GHz at tt, ss_hot and ff_cold
+
+.. image:: plots/bit90_return.png
+   :alt: return loss of each state over 57 to 64 GHz at tt, ss_hot and ff_cold, the worse of input and output
+
+The S-parameters of each state at tt are written as Touchstone files (50 ohm) by the sp testbench:
+
+.. code-block:: sh
+
+   make views
+   signoff sim signoff/bit90.toml sp --corner tt --samples 0 --out build/touchstone
+   ls build/touchstone/spec/sp/tt/bit90_d0.s2p build/touchstone/spec/sp/tt/bit90_d1.s2p
+
+Control leakage
+---------------
+
+``benches/bit90/dc.sp`` holds the RF ports at 0 V and takes, in each state, the magnitude of the current from VDD plus that from D. The leakage row judges the larger state. With D low the inverter's output supplies the gate leakage of M3 and the inverter's nmos leaks, and with D high D supplies the gate leakage of M1 and M2 and the inverter's pmos leaks.
+
+.. list-table:: Control leakage (nA), D low and D high
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 125 C
+   * - tt
+     - 1.66, 1.14
+     - 4.55, 4.21
+   * - ss_hot
+     - 0.21, 0.14
+     - 0.52, 0.52
+   * - ff_cold
+     - 12.01, 8.26
+     - 33.55, 30.14
+
+The kit's gate leakage of 0.4054 nA per um of on width (ff, 125 C, 1.32 V) with the inverter's own leakage at that corner gives 34.6 nA with D low (80 um of M3) and 30.9 nA with D high (55 um of M1 and M2), against 33.55 and 30.14 nA from the testbench. ``leakage_bench_against_hand`` holds the two within a factor of 1.5.
+
+Input compression
+-----------------
+
+``benches/bit90/p1db.sp`` drives IN with a 60 GHz tone from 50 ohm in each state and loads OUT with 50 ohm, through the port coils. Each point is a transient of 32 periods, and the 60 GHz part of the output is taken over the last four. After a point at -20 dBm for the small-signal gain, six bisection steps over -5 to 25 dBm find the available power at which the gain has fallen by 1 dB, and ``bin/gieps figures p1db DIR`` interpolates between the last two bracketing steps.
+
+.. list-table:: Input P1dB (dBm)
+   :header-rows: 1
+
+   * - corner
+     - D = 0
+     - D = 1
+   * - tt
+     - 8.66
+     - 10.74
+   * - ss_hot
+     - 8.18
+     - 8.86
+   * - ff_cold
+     - 8.58
+     - 11.69
+
+An off switch whose gate sits at its dc level starts to conduct once a terminal swings a threshold voltage (0.451 V at tt) below the gate. From the node swings of an ac run at tt, this happens at 1.5 dBm with D = 0 (M2) and 3.6 dBm with D = 1 (M3), 7.2 dB below the testbench. With the gate's own swing at 60 GHz taken into account, which the 10 kohm feed leaves free, the onset moves to 5.0 and 8.2 dBm, 3.6 and 2.5 dB below the testbench. The rest lies between the onset of conduction and 1 dB of compression, which neither estimate predicts, so no test holds the testbench to them.

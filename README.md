@@ -26,8 +26,10 @@ Both commands do all the set-up on a fresh machine that has the tools below. `.c
 | `make study` | the design study of bit90, on the lossy model and then on the extracted netlist, into `study/model.txt` and `study/extracted.txt` |
 | `tclsh study/inner.tcl RUNDIR OUTDIR` | the sp figures with the route inductance inside the cell added to the extracted netlist of a `signoff sim` run |
 | `tclsh tests/faults/generate.tcl` | the planted faults of the sign-off, from the committed sizes and bench |
+| `signoff sim signoff/bit90_crossings.toml sp --corner ss_cold,ff_hot_low,ss_hot_rc_bcs,ff_cold_rc_wcs --samples 0 --out DIR` | the sp figures at the corner crossings (`doc/corners.rst`), outside CI |
+| `make plots RUN=DIR` | the datasheet's plots from the sp runs of a sign-off (`--out DIR`); needs gnuplot |
 
-`design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`.
+`design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`. bit90's datasheet is `doc/bit90.rst`, its design notes `doc/design.rst`, and its corner crossings `doc/corners.rst`.
 
 ## Tools
 
