@@ -198,12 +198,7 @@ proc ::gieps::backannotate::read_netlist {path cell} {
     variable gates
     variable capacitances
     variable switch_model
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::gieps::netlist::read_text $path]
 
     # continuation lines
     set lines {}
@@ -458,12 +453,7 @@ proc ::gieps::backannotate::rewrite {path figures} {
     variable inductances
     variable resistances
     variable last_pass
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::gieps::netlist::read_text $path] \n]
 
     set keys [list node_pass {*}$capacitances {*}$resistances {*}$inductances]
     set places [dict create]

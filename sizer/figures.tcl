@@ -133,12 +133,7 @@ proc ::gieps::figures::sp {folder} {
 
 # points of the p1db deck, one a line: state, small or step, available input power (dBm), gain (dB)
 proc ::gieps::figures::read_points {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::gieps::netlist::read_text $path] \n]
 
     set points [dict create]
     set number 0

@@ -12,6 +12,16 @@ proc ::gieps::netlist::format_value {value} {
     return $value
 }
 
+proc ::gieps::netlist::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # write a file only once its whole text is known, so that a failure writes nothing
 proc ::gieps::netlist::write_text {path text} {
     file mkdir [file dirname $path]

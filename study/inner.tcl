@@ -10,26 +10,26 @@ namespace eval ::inner {
 lappend auto_path [file join $::inner::root sizer]
 package require gieps
 
-proc ::inner::text_of {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc ::inner::text_to {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} ::inner::text_of {} ::gieps::netlist::read_text
+interp alias {} ::inner::text_to {} ::gieps::netlist::write_text
 
 # values and piece names as the back-annotation reads them
 interp alias {} ::inner::value {} ::gieps::backannotate::value
 interp alias {} ::inner::net_of {} ::gieps::backannotate::net_of
 interp alias {} ::inner::node_name {} ::gieps::backannotate::node_name
+
+# the lines whose indices are not keys of dropped (the continuations of rewritten lines)
+proc ::inner::kept {lines dropped} {
+    set result {}
+    set index 0
+    foreach line $lines {
+        if {![dict exists $dropped $index]} {
+            lappend result $line
+        }
+        incr index
+    }
+    return $result
+}
 
 # Reads the cell's subcircuit. Returns the physical lines, and for each logical
 # line inside the cell its kind and fields.
@@ -302,15 +302,7 @@ proc ::inner::insert {text sums {where netlist}} {
             dict set dropped [expr {$index + $extra}] 1
         }
     }
-    set kept {}
-    set index 0
-    foreach line $lines {
-        if {![dict exists $dropped $index]} {
-            lappend kept $line
-        }
-        incr index
-    }
-    return [dict create text [join $kept \n] plan $plan]
+    return [dict create text [join [kept $lines $dropped] \n] plan $plan]
 }
 
 proc ::inner::same_devices {original rewritten where} {
@@ -438,15 +430,7 @@ proc ::inner::lump {text sums {where netlist}} {
     set ends [dict get $parsed ends]
     lset lines $ends "[join $added \n]\n[lindex $lines $ends]"
 
-    set kept {}
-    set index 0
-    foreach line $lines {
-        if {![dict exists $dropped $index]} {
-            lappend kept $line
-        }
-        incr index
-    }
-    return [dict create text [join $kept \n] plan $plan]
+    return [dict create text [join [kept $lines $dropped] \n] plan $plan]
 }
 
 # Reads a lumped netlist back: one inductor of each net's inner sum inside the

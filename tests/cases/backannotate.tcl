@@ -17,12 +17,7 @@ dict set small_figures r_mid_ohm [expr {0.5 + 4.1}]
 dict set small_figures r_x_ohm [expr {0.182645 + 1.0 / (1.0 / 15.5143 + 1.0 / 15.5169)}]
 dict set small_figures r_vss_ohm 3.3
 
-proc text_of {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+interp alias {} text_of {} ::gieps::netlist::read_text
 
 proc text_to {path text} {
     set channel [open $path w]

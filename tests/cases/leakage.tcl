@@ -12,12 +12,7 @@ namespace eval ::leakage {
 # figures that the dc bench printed in one run log
 proc ::leakage::figures {path} {
     variable names
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::gieps::netlist::read_text $path]
 
     set values [dict create]
     foreach line [split $text \n] {

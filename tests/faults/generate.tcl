@@ -5,12 +5,7 @@ set root [file dirname [file dirname $here]]
 lappend auto_path [file join $root sizer]
 package require gieps
 
-proc text_of {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+interp alias {} text_of {} ::gieps::netlist::read_text
 
 # a unified diff of one file against its changed text, as patch -p1 reads it
 proc difference {root relative changed} {
