@@ -57,35 +57,35 @@ The values come from ``design/sizes/bit90.tcl``, written by ``bin/gieps size bit
      - value
      - device
    * - L1 (each coil of the pair), k
-     - 107.93 pH, 0.1
+     - |bit90.l1_ph| pH, |bit90.k|
      - testbench coil, Q = 15
    * - L2
-     - 58.55 pH
+     - |bit90.l2_ph| pH
      - testbench coil, Q = 15
    * - port coils
-     - 60 pH
+     - |bit90.lp_ph| pH
      - testbench coils, Q = 15
    * - M1
-     - 40 um
-     - 20 fingers of 2 um by 0.13 um, one row
+     - |bit90.m1_w_um| um
+     - |bit90.m1_ng| fingers of |bit90.m1_wf_um| um by |bit90.m1_l_um| um, in |bit90.m1_rows| row
    * - M2
-     - 15.04 um
-     - 8 fingers of 1.88 um by 0.13 um, one row
+     - |bit90.m2_w_um| um
+     - |bit90.m2_ng| fingers of |bit90.m2_wf_um| um by |bit90.m2_l_um| um, in |bit90.m2_rows| row
    * - M3
-     - 80 um
-     - 40 fingers of 2 um by 0.13 um, one row
+     - |bit90.m3_w_um| um
+     - |bit90.m3_ng| fingers of |bit90.m3_wf_um| um by |bit90.m3_l_um| um, in |bit90.m3_rows| row
    * - C2
-     - 34.29 fF
-     - cap_cmim, 4.73 um square
+     - |bit90.c2_mim_ff| fF
+     - cap_cmim, |bit90.c2_mim_w_um| um square
    * - C3
-     - 36.89 fF
-     - cap_cmim, 4.905 um square
+     - |bit90.c3_mim_ff| fF
+     - |bit90.c3_mims| cap_cmim, |bit90.c3_mim_w_um| um square
    * - gate feeds
      - 10 kohm
-     - rppd, 0.5 um by 19.415 um
+     - rppd, |bit90.rb_w_um| um by |bit90.rb_l_um| um
    * - inverter
      - minimum
-     - sg13_lv_nmos 0.3 um and sg13_lv_pmos 0.5 um, 0.13 um long
+     - sg13_lv_nmos |bit90.mn_w_um| um and sg13_lv_pmos |bit90.mp_w_um| um, |bit90.mn_l_um| um long
 
 Specification
 -------------
@@ -194,7 +194,7 @@ Control leakage
      - 12.01, 8.26
      - 33.55, 30.14
 
-The kit's gate leakage of 0.4054 nA per um of on width (ff, 125 C, 1.32 V) with the inverter's own leakage at that corner gives 34.6 nA with D low (80 um of M3) and 30.9 nA with D high (55 um of M1 and M2), against 33.55 and 30.14 nA from the testbench. ``leakage_bench_against_hand`` holds the two within a factor of 1.5.
+The kit's gate leakage of 0.4054 nA per um of on width (ff, 125 C, 1.32 V) with the inverter's own leakage at that corner gives 34.6 nA with D low (|bit90.m3_w_um| um of M3) and 30.9 nA with D high (|bit90.m1_w_um| um of M1 and |bit90.m2_w_um| um of M2), against 33.55 and 30.14 nA from the testbench. ``leakage_bench_against_hand`` holds the two within a factor of 1.5.
 
 Input compression
 -----------------
@@ -218,3 +218,33 @@ Input compression
      - 11.69
 
 An off switch whose gate sits at its dc level starts to conduct once a terminal swings a threshold voltage (0.451 V at tt) below the gate. From the node swings of an ac run at tt, this happens at 1.5 dBm with D = 0 (M2) and 3.6 dBm with D = 1 (M3), 7.2 dB below the testbench. With the gate's own swing at 60 GHz taken into account, which the 10 kohm feed leaves free, the onset moves to 5.0 and 8.2 dBm, 3.6 and 2.5 dB below the testbench. The rest lies between the onset of conduction and 1 dB of compression, which neither estimate predicts, so no test holds the testbench to them.
+
+.. |bit90.l1_ph| replace:: 107.93
+.. |bit90.k| replace:: 0.1
+.. |bit90.l2_ph| replace:: 58.55
+.. |bit90.lp_ph| replace:: 60
+.. |bit90.m1_w_um| replace:: 40
+.. |bit90.m1_ng| replace:: 20
+.. |bit90.m1_wf_um| replace:: 2
+.. |bit90.m1_l_um| replace:: 0.13
+.. |bit90.m1_rows| replace:: 1
+.. |bit90.m2_w_um| replace:: 15.04
+.. |bit90.m2_ng| replace:: 8
+.. |bit90.m2_wf_um| replace:: 1.88
+.. |bit90.m2_l_um| replace:: 0.13
+.. |bit90.m2_rows| replace:: 1
+.. |bit90.m3_w_um| replace:: 80
+.. |bit90.m3_ng| replace:: 40
+.. |bit90.m3_wf_um| replace:: 2
+.. |bit90.m3_l_um| replace:: 0.13
+.. |bit90.m3_rows| replace:: 1
+.. |bit90.c2_mim_ff| replace:: 34.29
+.. |bit90.c2_mim_w_um| replace:: 4.73
+.. |bit90.c3_mims| replace:: 1
+.. |bit90.c3_mim_ff| replace:: 36.89
+.. |bit90.c3_mim_w_um| replace:: 4.905
+.. |bit90.rb_w_um| replace:: 0.5
+.. |bit90.rb_l_um| replace:: 19.415
+.. |bit90.mn_w_um| replace:: 0.3
+.. |bit90.mp_w_um| replace:: 0.5
+.. |bit90.mn_l_um| replace:: 0.13

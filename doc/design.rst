@@ -127,9 +127,9 @@ Joint refinement
 
 The refinement solves a nodal model of the cell and its testbench (``sizer/nodal.tcl``, ``sizer/refine.tcl``). It holds the two 50 ohm ports, the series coil at each port, the port route inductance of each RF net and of VSS, the coupled pair L1, L2, C2 and C3, and each switch as its gate node with the figures above. An on switch is its channel between its drain and source, and an off switch its direct coupling. Every back-annotated capacitance sits on its net or pair of nets, and the wiring resistance of each net runs from its port to its switches, so that the switches and their own capacitances sit behind it and the MIMs in front.
 
-In the solve the model is lossless: the coils have no resistance, an on switch is a short and the gate feeds are open. Newton steps with a finite-difference Jacobian move L1, C2, C3 and L2 from the closed form until, at 60 GHz, each state is matched (the imaginary part of S11/S21, which is zero exactly when S11 is for a lossless symmetric two-port), the relative phase equals the target and the two states have equal phase slopes. A step that would drive an element to zero is halved, at most ten times. The loop stops with an error after 20 steps, and the sizes file records the count. The committed point took 5 steps. With every parasitic at zero it returns the closed form to 1e-6 (``refine_bare_returns_closed_form``).
+In the solve the model is lossless: the coils have no resistance, an on switch is a short and the gate feeds are open. Newton steps with a finite-difference Jacobian move L1, C2, C3 and L2 from the closed form until, at 60 GHz, each state is matched (the imaginary part of S11/S21, which is zero exactly when S11 is for a lossless symmetric two-port), the relative phase equals the target and the two states have equal phase slopes. A step that would drive an element to zero is halved, at most ten times. The loop stops with an error after 20 steps, and the sizes file records the count. The committed point took |bit90.refine_steps| steps. With every parasitic at zero it returns the closed form to 1e-6 (``refine_bare_returns_closed_form``).
 
-The same model with each corner's figures, the coils' resistance for Q = 15, the switches' on resistance, the wiring resistance, the gate feeds and the MIMs scaled by the kit's cap_wcs (1.1) or cap_bcs (0.9) gives the band figures only. At one point it agrees with an ngspice run of the same network within 0.2 deg and 0.2 dB (``refine_lossy_against_ngspice``). Against the kit's devices it was compared on the sizes committed before the study (W1 30, W2 20 and W3 150 um, no port coils, k = 0.05). Without wiring it gave 84.0 to 94.3 deg, 5.53 dB and 13.2 dB at tt against 84.05 to 94.02 deg, 5.45 dB and 13.6 dB from ``signoff sim signoff/bit90.toml sp --schematic``, and within 0.8 deg and 0.1 dB at ss_hot and ff_cold. With the extracted wiring it reads about 2 deg high at tt, 3 deg at ss_hot and 1.5 deg at ff_cold against the extracted netlist, because the wiring resistance is distributed over the fingers there and lumped here. At the chosen point the model reads 91.20 to 91.97 deg at tt, 86.40 to 88.11 deg at ss_hot and 91.11 to 93.89 deg at ff_cold, against 90.15 to 91.47, 85.60 to 86.63 and 90.32 to 93.22 deg after extraction, and 0.3 to 0.4 dB less insertion loss. The study therefore ranks points on the model and chooses on the extracted netlist.
+The same model with each corner's figures, the coils' resistance for Q = 15, the switches' on resistance, the wiring resistance, the gate feeds and the MIMs scaled by the kit's cap_wcs (1.1) or cap_bcs (0.9) gives the band figures only. At one point it agrees with an ngspice run of the same network within 0.2 deg and 0.2 dB (``refine_lossy_against_ngspice``). Against the kit's devices it was compared on the sizes committed before the study (W1 30, W2 20 and W3 150 um, no port coils, k = 0.05). Without wiring it gave 84.0 to 94.3 deg, 5.53 dB and 13.2 dB at tt against 84.05 to 94.02 deg, 5.45 dB and 13.6 dB from ``signoff sim signoff/bit90.toml sp --schematic``, and within 0.8 deg and 0.1 dB at ss_hot and ff_cold. With the extracted wiring it reads about 2 deg high at tt, 3 deg at ss_hot and 1.5 deg at ff_cold against the extracted netlist, because the wiring resistance is distributed over the fingers there and lumped here. At the chosen point the model reads |bit90.model_tt_phase_min_deg| to |bit90.model_tt_phase_max_deg| deg at tt, |bit90.model_ss_hot_phase_min_deg| to |bit90.model_ss_hot_phase_max_deg| deg at ss_hot and |bit90.model_ff_cold_phase_min_deg| to |bit90.model_ff_cold_phase_max_deg| deg at ff_cold (``model_*`` of the sizes file), against 90.15 to 91.47, 85.60 to 86.63 and 90.32 to 93.22 deg after extraction, and 0.3 to 0.4 dB less insertion loss. The study therefore ranks points on the model and chooses on the extracted netlist.
 
 Extraction pass
 ---------------
@@ -537,7 +537,7 @@ The best of these runs (W1 40 um, W2 15 um, W3 120 um, 60 pH port coils, k = 0.1
 
 Five of the seven met every row at every corner, and the first study's point did not.
 
-The chosen point is the one of those five that keeps the most margin at the corners of the specification: W1 40 um (20 fingers of 2 um in one row), W2 15.04 um (8 fingers of 1.88 um), W3 80 um (40 fingers of 2 um in one row), a 60 pH coil at each port, k = 0.1 and a target of 94.74 deg. The refinement took 5 steps and moved L1 from 116.84 to 107.93 pH and L2 from 54.93 to 58.55 pH. C2 is a 4.73 um MIM (34.29 fF) and C3 a 4.905 um MIM (36.89 fF). Over the seven corners its phase spans 85.27 to 95.04 deg, against 82.12 to 98.24 deg for the first study's point, and the lossy model shows the same narrowing at M3 = 80 um. It keeps less margin at the corners of the specification than the first study's point (1.6 against 3.2 deg on phase_min), which still exceeds twice the 0.7 deg that extractions of one layout once spread. Note that ``make annotate`` from the allowance, run in the committed tree, does not retrace the study's passes, so the committed figures below differ from the study's row for this point by up to 0.2 deg.
+The chosen point is the one of those five that keeps the most margin at the corners of the specification: W1 |bit90.m1_w_um| um (|bit90.m1_ng| fingers of |bit90.m1_wf_um| um in one row), W2 |bit90.m2_w_um| um (|bit90.m2_ng| fingers of |bit90.m2_wf_um| um), W3 |bit90.m3_w_um| um (|bit90.m3_ng| fingers of |bit90.m3_wf_um| um in one row), a |bit90.lp_ph| pH coil at each port, k = |bit90.k| and a target of |bit90.phase_deg| deg. The refinement took |bit90.refine_steps| steps and moved L1 from |bit90.closed_l1_ph| to |bit90.l1_ph| pH and L2 from |bit90.closed_l2_ph| to |bit90.l2_ph| pH. C2 is a |bit90.c2_mim_w_um| um MIM (|bit90.c2_mim_ff| fF) and C3 a |bit90.c3_mim_w_um| um MIM (|bit90.c3_mim_ff| fF). Over the seven corners its phase spans 85.27 to 95.04 deg, against 82.12 to 98.24 deg for the first study's point, and the lossy model shows the same narrowing at M3 = 80 um. It keeps less margin at the corners of the specification than the first study's point (1.6 against 3.2 deg on phase_min), which still exceeds twice the 0.7 deg that extractions of one layout once spread. Note that ``make annotate`` from the allowance, run in the committed tree, does not retrace the study's passes, so the committed figures below differ from the study's row for this point by up to 0.2 deg.
 
 Sign-off figures
 ----------------
@@ -596,3 +596,31 @@ rtps3 interface
 ---------------
 
 rtps3 is not built yet. Its rms error depends on the phase of the hybrid coupler's leakage into the isolated port, not only on its magnitude, so the datasheet will state a bound on \|S41\| at each frequency with its phase measured against the coupler's own S21 S31 at that frequency, either as a bound for any phase or as a phase window for each band point. The rtps3 sp bench gives the coupler model perfect isolation and adds the leak vector in its post over that window in fixed steps, so that one run per state covers the sweep, and it reports the worst rms error with its leak phase.
+
+.. |bit90.model_tt_phase_min_deg| replace:: 91.20
+.. |bit90.model_tt_phase_max_deg| replace:: 91.97
+.. |bit90.model_ss_hot_phase_min_deg| replace:: 86.40
+.. |bit90.model_ss_hot_phase_max_deg| replace:: 88.11
+.. |bit90.model_ff_cold_phase_min_deg| replace:: 91.11
+.. |bit90.model_ff_cold_phase_max_deg| replace:: 93.89
+.. |bit90.refine_steps| replace:: 5
+.. |bit90.m1_w_um| replace:: 40
+.. |bit90.m1_ng| replace:: 20
+.. |bit90.m1_wf_um| replace:: 2
+.. |bit90.m2_w_um| replace:: 15.04
+.. |bit90.m2_ng| replace:: 8
+.. |bit90.m2_wf_um| replace:: 1.88
+.. |bit90.m3_w_um| replace:: 80
+.. |bit90.m3_ng| replace:: 40
+.. |bit90.m3_wf_um| replace:: 2
+.. |bit90.lp_ph| replace:: 60
+.. |bit90.k| replace:: 0.1
+.. |bit90.phase_deg| replace:: 94.74
+.. |bit90.closed_l1_ph| replace:: 116.84
+.. |bit90.l1_ph| replace:: 107.93
+.. |bit90.closed_l2_ph| replace:: 54.93
+.. |bit90.l2_ph| replace:: 58.55
+.. |bit90.c2_mim_w_um| replace:: 4.73
+.. |bit90.c2_mim_ff| replace:: 34.29
+.. |bit90.c3_mim_w_um| replace:: 4.905
+.. |bit90.c3_mim_ff| replace:: 36.89

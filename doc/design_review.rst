@@ -26,12 +26,12 @@ First review
      - high
      - M1's junctions on IN and OUT are in no term of the closed form, and cost several dB of return loss in the reference state.
      - A joint refinement on a nodal model that holds every parasitic.
-     - The joint refinement (``refine_drawn_converges`` with M1's junctions at both ports and unequal wiring, S11 under -40 dB in both states of the lossless model) and the return-loss rows of the sign-off after extraction, met at every corner (13.7 dB or more).
+     - The joint refinement (``refine_drawn_converges`` with M1's junctions at both ports and unequal wiring, S11 under -40 dB in both states of the lossless model) and the return-loss rows of the sign-off after extraction, met at every corner (13.26 dB or more in the three whole sign-offs of ``doc/design.rst``, Sign-off figures).
    * - R3
      - high
      - Return loss at ss_hot decides bit90's sizes, and widening M3 to win phase pushes the gate leakage over 100 nA.
      - W1 chosen from ss_hot return loss with a 4 fF wiring allowance per port, W3 capped by the measured gate leakage, a minimum inverter, and a design study.
-     - The sizer stops when the on width of either state times the measured leakage per um passes the leakage row (``inputs_leakage_over_row``). The design study of ``make study`` chose W1, W2, W3, the port coils, k and the target on the extracted netlist, and the return-loss rows are met at ss_hot with 3.7 dB to spare. The leakage row has no bench yet.
+     - The sizer stops when the on width of either state times the measured leakage per um passes the leakage row (``inputs_leakage_over_row``). The design study of ``make study`` chose W1, W2, W3, the port coils, k and the target on the extracted netlist, and the return-loss rows are met at ss_hot with 3.26 dB to spare. The leakage row is judged by ``benches/bit90/dc.sp``, at most 33.55 nA (ff_cold, 125 C) in the same sign-offs, and ``leakage_bench_against_hand`` holds that testbench to a hand calculation from the measured leakage per um.
    * - R4
      - high
      - The rms budget of rtps3 left out the coupler.
@@ -46,12 +46,12 @@ First review
      - medium
      - The rtps3 design mode has no minimum inside its range, and its smallest MIM falls under the kit's smallest.
      - L_T is an input, and the design mode stops at a 3 fF MIM or 1 fF of drain capacitance.
-     - ``rtps3_lsb_just_under_3_ff`` (B0's MIM at 2.995 fF stops the sizer), ``rtps3_lsb_just_over_3_ff``, ``rtps3_drain_under_wiring`` (B0's node just under and just over the wiring allowance) and ``rtps3_search_against_sweep`` (the minimax total within 0.1 deg of a 0.1 deg sweep). With L_T fixed at 220 pH the minimum lies inside the range, at 85.455 deg.
+     - ``rtps3_lsb_just_under_3_ff`` (B0's MIM at 2.995 fF stops the sizer), ``rtps3_lsb_just_over_3_ff``, ``rtps3_drain_under_wiring`` (B0's node just under and just over the wiring allowance) and ``rtps3_search_against_sweep`` (the minimax total within 0.1 deg of a 0.1 deg sweep). With L_T fixed at 220 pH the minimum lies inside the range, at |rtps3.total_deg| deg.
    * - R7
      - medium
      - ``m1_width_halved`` cannot fail insertion loss, because the L1 path is in parallel with M1.
      - The fault names ``spec:phase_min``.
-     - The ``m1_width_halved`` fault entry. It is open while phase_min is not met at every corner.
+     - The ``m1_width_halved`` fault entry, which the whole sign-off catches.
    * - R8
      - medium
      - A lumped branch-line coupler cannot meet 17 dB of return loss and isolation over the band.
@@ -76,7 +76,7 @@ First review
      - medium
      - Magic's cap_cmim generator refuses a side under 2 um, so a small switched MIM cannot be drawn as one generated device.
      - Such a capacitor is drawn as two MIMs in series, or as the kit's KLayout PCell read into Magic.
-     - The sizer stops on a side under 2 um for bit90 (``sizes_mim_under_generator``), and for rtps3 maps such a MIM onto two of twice the value in series (``rtps3_lsb_pair_drawn``) and stops when even the pair is under 2 um (``rtps3_lsb_just_over_3_ff``). rtps3's B0 is such a pair of 2.085 um MIMs. The rtps3 layout and its LVS are not built yet.
+     - The sizer stops on a side under 2 um for bit90 (``sizes_mim_under_generator``), and for rtps3 maps such a MIM onto two of twice the value in series (``rtps3_lsb_pair_drawn``) and stops when even the pair is under 2 um (``rtps3_lsb_just_over_3_ff``). rtps3's B0 is such a pair of |rtps3.b0_mim_w_um| um MIMs. The rtps3 layout and its LVS are not built yet.
 
 Second review
 -------------
@@ -94,11 +94,11 @@ Each case was run on the shortest simulation that shows it, on the schematic net
    * - S1
      - bit90 and rtps3 turned the phase in opposite directions for a rising control code, so a cascade's word 8 would sit 191.25 deg from word 7.
      - Held. With M3 on, S21 is at -98 deg against -6 deg with M1 and M2 on (57 GHz, tt), so in the plan's cell, where D = 1 turns M3 on, D = 1 lags, while equation (14) makes rtps3 lead as c rises. Fixed by one sign for every block (selected minus reference) and a cell in which D = 1 turns M1 and M2 on.
-     - ``figures_sense_lagging_fails`` (a lagging selected state reads -90 deg and fails), the ``states_swapped`` fault (open while phase_min is not met), and ``cascade5:*`` for the step between the two blocks' words.
+     - ``figures_sense_lagging_fails`` (a lagging selected state reads -90 deg and fails), the ``states_swapped`` fault (caught by the whole sign-off), and ``cascade5:*`` for the step between the two blocks' words.
    * - S2
      - Wiring inductance inside the cell is in no model, yet 15 pH in the shunt path can move bit90 out of its phase window.
-     - Held. At tt, 15 pH in series at MID moved the relative phase from 90.6 to 96.9 deg (lowest over the band), and 15 pH at VSS moved it to 70.8 deg with 8.6 dB of insertion loss. The sp bench now places the inductance of each port's drawn route in series at the port. The device buses and the wires between devices (11.5 pH on X, 7.8 pH on VSS in today's layout) are not modelled yet.
-     - ``wiring_bar_by_hand``, ``wiring_roles_apart`` and the sp bench. The inner wires are still open and named in the reasons of ``signoff/pending``.
+     - Held. At tt, 15 pH in series at MID moved the relative phase from 90.6 to 96.9 deg (lowest over the band), and 15 pH at VSS moved it to 70.8 deg with 8.6 dB of insertion loss. The sp bench now places the inductance of each port's drawn route in series at the port. The device buses and the wires between devices (13.78 pH on X and 9.53 pH on VSS in the committed layout, from ``make views``) are in no testbench.
+     - ``wiring_bar_by_hand``, ``wiring_roles_apart`` and the sp bench. The inner wires are studied outside sign-off, and ``inner_lumped_phase_within_1_deg`` is a listed miss (see C1).
    * - S3
      - A fallback to capacitance-only extraction lets a block pass without its wiring resistance.
      - Held in part. At ss_hot, 2 ohm in series with M1 moved phase_min from 84.0 to 83.1 deg, while return loss rose from 10.97 dB to 11.3 dB at the input and 11.0 dB at the output rather than falling, so the row that moves is the phase. Fixed by signing off with rc only. Magic's resistance extraction works on bit90 and gives 1081 resistors, among them about 7.7 ohm of contact and via resistance for each finger of M3.
@@ -283,3 +283,6 @@ At the review of the extraction pass, ten perturbations of the sizes of that tim
      - the layout now draws a C3 down to a 2 um MIM and two MIMs in series (``layout_range_smallest_one_c3``)
 
 The extracted figures under longer gate resistors and under the smaller inverter nmos move by at most 0.1 deg, within the spread between extractions, as the lossy model says. On the first study's point the longer resistors had moved them by up to 0.8 deg, through the routes around them. The two k cases raise the phase by 1 to 2.3 deg, as the model says, and stay inside the window on the extracted netlist.
+
+.. |rtps3.total_deg| replace:: 85.799
+.. |rtps3.b0_mim_w_um| replace:: 2.09

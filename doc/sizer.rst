@@ -224,7 +224,7 @@ The sizer stops, naming the quantity and its value, when C_V1-min or C_Fix is no
 Chosen point
 ~~~~~~~~~~~~
 
-``bin/gieps size rtps3`` on the committed inputs chose a total of 85.455 deg after 127 evaluations, at L_T = 220 pH and r = 3. C_V1-min is 1.141 fF and C_Fix 17.89 fF.
+``bin/gieps size rtps3`` on the committed inputs chose a total of |rtps3.total_deg| deg after |rtps3.search_points| evaluations, at L_T = 220 pH and r = 3. C_V1-min is |rtps3.cv1_min_ff| fF and C_Fix |rtps3.cfix_ff| fF.
 
 .. list-table:: rms error (deg) of the drawn devices, from ``bin/gieps size rtps3``
    :header-rows: 1
@@ -234,49 +234,49 @@ Chosen point
      - MIM at 1.0
      - MIM at 1.1
    * - tt
-     - 3.276
-     - 4.132
-     - 5.192
+     - |rtps3.rms_tt_m090_deg|
+     - |rtps3.rms_tt_m100_deg|
+     - |rtps3.rms_tt_m110_deg|
    * - ss_hot
-     - 3.941
-     - 4.190
-     - 5.498
+     - |rtps3.rms_ss_hot_m090_deg|
+     - |rtps3.rms_ss_hot_m100_deg|
+     - |rtps3.rms_ss_hot_m110_deg|
    * - ff_cold
-     - 3.998
-     - 4.689
-     - 5.532
+     - |rtps3.rms_ff_cold_m090_deg|
+     - |rtps3.rms_ff_cold_m100_deg|
+     - |rtps3.rms_ff_cold_m110_deg|
 
-The worst is 5.532 deg, at ff_cold with the MIMs at 1.1. The minimax lies where ss_hot and ff_cold at 1.1 cross. The ideal equations at the same total give 5.510 deg.
+The worst is |rtps3.rms_worst_deg| deg, at |rtps3.rms_worst_at| (ss_hot with the MIMs at 1.1). On the undrawn elements of the search the minimax lies where ss_hot and ff_cold at 1.1 cross, and drawing the elements on the grid moves the two apart. The ideal equations at the same total give |rtps3.rms_ideal_deg| deg.
 
 .. list-table:: Devices of the chosen point
    :header-rows: 1
 
    * - element
-     - value (fF)
+     - MIM value (fF)
      - MIM
      - switch
    * - B0
-     - 3.427
-     - two of 2.085 um in series
-     - 1 finger of 1.53 um
+     - |rtps3.b0_mim_ff|
+     - two of |rtps3.b0_mim_w_um| um in series
+     - |rtps3.b0_ng| finger of |rtps3.b0_wf_um| um
    * - B1
-     - 6.854
-     - 2.085 um
-     - 3 fingers of 1.74 um
+     - |rtps3.b1_mim_ff|
+     - |rtps3.b1_mim_w_um| um
+     - |rtps3.b1_ng| fingers of |rtps3.b1_wf_um| um
    * - B2
-     - 13.71
-     - 2.97 um
-     - 7 fingers of 1.80 um
+     - |rtps3.b2_mim_ff|
+     - |rtps3.b2_mim_w_um| um
+     - |rtps3.b2_ng| fingers of |rtps3.b2_wf_um| um
    * - C_Fix
-     - 13.89
-     - 2.99 um
+     - |rtps3.cfix_mim_ff|
+     - |rtps3.cfix_mim_w_um| um
      -
 
-The gate leakage with every switch of both loads on is 15.7 nA against the 100 nA row. The rms figure excludes the hybrid coupler, whose leakage adds a vector that does not turn with the state, so the rtps3 rows are judged only through the coupler once its bench exists. The node wiring allowance of 1 fF is more than half of B0's 1.71 fF node, so B0's off capacitance depends mostly on the wiring until an extraction replaces the allowance.
+The MIM values are those of the drawn sides, and for B0 that of the pair. The gate leakage with every switch of both loads on is |rtps3.leakage_na| nA against the 100 nA row. The rms figure excludes the hybrid coupler, whose leakage adds a vector that does not turn with the state, so the rtps3 rows are judged only through the coupler once its bench exists. The node wiring allowance of 1 fF is more than half of B0's node capacitance (MIM / (r - 1)), so B0's off capacitance depends mostly on the wiring until an extraction replaces the allowance.
 
-L_T stays an input. The search was run once more on copies of ``design/rtps3.tcl`` with only ``lt_ph`` changed (``::gieps::rtps3::search`` and ``bin/gieps size rtps3``), to see how far 220 pH is from the best coil.
+L_T stays an input. ``tclsh study/rtps3_coil.tcl study/rtps3_coil.txt`` runs the search and the sizer on copies of ``design/rtps3.tcl`` with only ``lt_ph`` changed, to see how far 220 pH is from the best coil. The suite runs it again and compares it with the committed ``study/rtps3_coil.txt`` and with this table.
 
-.. list-table:: Worst rms error over the nine combinations against L_T
+.. list-table:: Worst rms error over the nine combinations against L_T (``study/rtps3_coil.txt``)
    :header-rows: 1
 
    * - L_T (pH)
@@ -284,32 +284,64 @@ L_T stays an input. The search was run once more on copies of ``design/rtps3.tcl
      - worst rms (deg)
      - outcome of ``size``
    * - 150
-     - 85.58
-     - 8.77
+     - 85.43
+     - 8.68
      - sized
    * - 190
-     - 85.65
-     - 6.52
+     - 85.53
+     - 6.44
      - sized
    * - 220
-     - 85.46
-     - 5.53
+     - |rtps3.total_deg|
+     - 5.48
      - sized, the committed point
    * - 240
-     - 87.21
-     - 5.50
-     - stops, B0's MIM is 2.92 fF
+     - 87.48
+     - 5.52
+     - stops, B0's MIM is 2.93 fF
    * - 260
-     - 88.78
-     - 6.62
-     - stops, B0's MIM is 2.52 fF
+     - 89.18
+     - 6.80
+     - stops, B0's MIM is 2.54 fF
    * - 300
-     - 94.20
-     - 10.00
-     - stops, B0's MIM is 2.01 fF
+     - 94.75
+     - 10.24
+     - stops, B0's MIM is 2.03 fF
 
-Unlike the ideal equations, whose worst case keeps falling as L_T grows, the figure is lowest at 240 pH of the coils tried and rises beyond it, because the fixed wiring on B0's node takes a growing share of that node. 220 pH is within 0.03 deg of the 240 pH figure and keeps B0 above 3 fF. The worst rms figures of this table are the search's, on undrawn elements.
+Unlike the ideal equations, whose worst case keeps falling as L_T grows, the figure is lowest at 220 pH of the coils tried and rises beyond it, because the fixed wiring on B0's node takes a growing share of that node. The next coil tried, 240 pH, would also put B0's MIM under the 3 fF floor. The worst rms figures of this table are the search's, on undrawn elements, so the 220 pH row differs from the drawn figure above.
 
 The ideal-equation figure of the plan (8.2 deg at 89.5 deg, with every capacitance scaled by 0.9 and 1.1) is reproduced by the same equations, 8.15 deg at 89.5 deg. The sizer's figure is lower because only the MIMs' area part moves with the spread, while the switches' capacitance and the wiring follow the transistor corners.
 
-The figures of the lossy load are checked against ngspice runs of the same load, built from the committed sizes and the kit figures by hand (``tests/cases/rtps3_load.tcl`` with ``tests/decks/rtps3_load.sp``), at tt with the MIMs at 1.0, ss_hot at 1.1 and ff_cold at 0.9. Each state's phase and the rms error agree within 0.05 deg. The same runs show the loss of the load. At tt its reflection is 5.1 dB down in state 1 and 1.7 dB down in state 8 (6.2 to 1.8 dB at ss_hot with the MIMs at 1.1), because a connected bit is a MIM in series with ron / W, whose Q is 1 / (w0 ron (r - 1) (coff + cj)), about 4.3 at tt and r = 3, whatever the width. The ratio r therefore trades the load's loss and its spread of loss over the states against the capacitor sizes.
+The figures of the lossy load are checked against ngspice runs of the same load, built from the committed sizes and the kit figures by hand (``tests/cases/rtps3_load.tcl`` with ``tests/decks/rtps3_load.sp``), at tt with the MIMs at 1.0, ss_hot at 1.1 and ff_cold at 0.9. Each state's phase and the rms error agree within 0.05 deg. The same deck on the committed sizes also shows the loss of the load. At tt its reflection is 5.2 dB down in state 1 and 1.7 dB down in state 8 (6.3 to 1.8 dB at ss_hot with the MIMs at 1.1), because a connected bit is a MIM in series with ron / W, whose Q is 1 / (w0 ron (r - 1) (coff + cj)), about 4.3 at tt and r = 3, whatever the width. The ratio r therefore trades the load's loss and its spread of loss over the states against the capacitor sizes.
+
+.. |rtps3.total_deg| replace:: 85.80
+.. |rtps3.search_points| replace:: 127
+.. |rtps3.cv1_min_ff| replace:: 1.147
+.. |rtps3.cfix_ff| replace:: 17.83
+.. |rtps3.rms_tt_m090_deg| replace:: 3.250
+.. |rtps3.rms_tt_m100_deg| replace:: 4.088
+.. |rtps3.rms_tt_m110_deg| replace:: 5.111
+.. |rtps3.rms_ss_hot_m090_deg| replace:: 4.081
+.. |rtps3.rms_ss_hot_m100_deg| replace:: 4.229
+.. |rtps3.rms_ss_hot_m110_deg| replace:: 5.501
+.. |rtps3.rms_ff_cold_m090_deg| replace:: 4.059
+.. |rtps3.rms_ff_cold_m100_deg| replace:: 4.711
+.. |rtps3.rms_ff_cold_m110_deg| replace:: 5.476
+.. |rtps3.rms_worst_deg| replace:: 5.501
+.. |rtps3.rms_worst_at| replace:: ss_hot_m110
+.. |rtps3.rms_ideal_deg| replace:: 5.525
+.. |rtps3.b0_mim_ff| replace:: 3.443
+.. |rtps3.b0_mim_w_um| replace:: 2.09
+.. |rtps3.b0_ng| replace:: 1
+.. |rtps3.b0_wf_um| replace:: 1.5
+.. |rtps3.b1_mim_ff| replace:: 6.887
+.. |rtps3.b1_mim_w_um| replace:: 2.09
+.. |rtps3.b1_ng| replace:: 3
+.. |rtps3.b1_wf_um| replace:: 1.69
+.. |rtps3.b2_mim_ff| replace:: 13.75
+.. |rtps3.b2_mim_w_um| replace:: 2.975
+.. |rtps3.b2_ng| replace:: 7
+.. |rtps3.b2_wf_um| replace:: 1.75
+.. |rtps3.cfix_mim_ff| replace:: 13.84
+.. |rtps3.cfix_mim_w_um| replace:: 2.985
+.. |rtps3.leakage_na| replace:: 15.26

@@ -210,12 +210,25 @@ proc ::study::extract_point {point folder} {
     return $figures
 }
 
+# a path inside the repository as the study writes it, relative to the repository, so that no
+# machine's folder reaches a committed result
+proc ::study::shown {path} {
+    variable root
+    set parts [file split [file normalize $path]]
+    set base [file split $root]
+    set depth [llength $base]
+    if {[llength $parts] <= $depth || [lrange $parts 0 [expr {$depth - 1}]] ne $base} {
+        error "$path is not inside the repository $root"
+    }
+    return [file join {*}[lrange $parts $depth end]]
+}
+
 proc ::study::extract_round {folder} {
     variable corners
     variable config
     set log [file join $folder study.log]
     if {[catch {exec make -C $folder --no-print-directory annotate >> $log 2>@1}]} {
-        return [dict create status "annotation failed, see $log"]
+        return [dict create status "annotation failed, see [shown $log]"]
     }
     set start [pwd]
     cd $folder
@@ -231,7 +244,7 @@ proc ::study::extract_round {folder} {
     set figures [dict create status ok]
     foreach corner $corners {
         if {![regexp -line "^sp $corner: (.*)$" $text -> line]} {
-            return [dict create status "no figures at $corner, see [file join $folder build study.txt]"]
+            return [dict create status "no figures at $corner, see [shown [file join $folder build study.txt]]"]
         }
         foreach pair [split $line ,] {
             lassign [split [string trim $pair] =] name value

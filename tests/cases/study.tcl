@@ -84,3 +84,48 @@ check study_points_garbled {
     refuses {::study::read_points $path} "*a point is not a list of name value pairs*"
     refuses {::study::read_points [file join $folder missing.txt]} "*missing.txt*"
 }
+
+# a word of a study result that starts at the file system's root
+proc ::study_cases::absolute_paths {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {(^|[\s"'=(:])/[A-Za-z0-9_.]} $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
+check study_absolute_path_seen {
+    expect {[llength [::study_cases::absolute_paths "  none k 0.1 | annotation failed, see /work/x/study.log"]] == 1} \
+        "an absolute path went unseen"
+    expect {[llength [::study_cases::absolute_paths "  none k 0.1 | annotation failed, see build/study/x/study.log"]] == 0} \
+        "a relative path was taken for an absolute one"
+    expect {[llength [::study_cases::absolute_paths "  1.03 w1_um=40 | tt 90.8..92.0 3.27 15.8"]] == 0} \
+        "a scored row was taken for a path"
+}
+
+check study_results_hold_no_absolute_path {
+    set files [glob -nocomplain [file join $::harness::root study *.txt]]
+    expect {[llength $files] > 0} "no study results found"
+    foreach path $files {
+        set found [::study_cases::absolute_paths [::gieps::netlist::read_text $path]]
+        expect {[llength $found] == 0} "[file tail $path] holds an absolute path: [lindex $found 0]"
+    }
+}
+
+# a point whose annotation fails names its log relative to the repository
+check study_failed_point_names_relative_log {
+    set folder [scratch study_failed_point]
+    set figures [::study::extract_round $folder]
+    set status [dict get $figures status]
+    expect {[string match "annotation failed, see build/tests/study_failed_point/study.log" $status]} \
+        "the failed point reads: $status"
+    expect {[llength [::study_cases::absolute_paths $status]] == 0} "the status holds an absolute path: $status"
+}
+
+check study_path_outside_repository {
+    refuses {::study::shown /nowhere/study.log} "*is not inside the repository*"
+    refuses {::study::shown $::harness::root} "*is not inside the repository*"
+    expect {[::study::shown [file join $::harness::root build study x.log]] eq "build/study/x.log"} "a path inside came out wrong"
+}
