@@ -221,15 +221,15 @@ The plan as changed for D1 to D5 (device form, extraction pass, joint refinement
      - medium
      - The fault patches were context diffs against the old sizes, did not apply to the refined sizes, and the halved M1 did not divide into its rows.
      - The patches are generated from the committed sizes and bench by ``tests/faults/generate.tcl``, with M1 halved to whole rows and C2 cut to 0.7 times together with M2's own capacitance.
-     - ``faults_generated_current``, ``faults_patches_apply`` and ``faults_sizes_by_hand``. The whole sign-off catches all three faults.
+     - ``faults_generated_current``, ``faults_patches_apply`` and ``faults_sizes_by_hand``. The whole sign-off catches all three faults. In one ``signoff run signoff/bit90.toml --only faults`` on the committed tree the C2 fault gave phase_min 77.20, 73.54 and 77.84 deg at tt, ss_hot and ff_cold. The same cut applied to the MIM alone (area 0.7 times, a 3.955 um side on the 5 nm grid) is milder, because it leaves M2's own 7.23 fF in place. Built and judged by ``--only drc,lvs,pex,spec`` it was also caught, at 79.74, 76.06 and 80.24 deg, failing phase_min and the Monte Carlo row.
    * - E5
      - medium
      - phase_max moved about twice as much as phase_min between extractions of one layout (1.2 against 0.6 deg), so one margin of 1.4 deg for both rows was too small.
      - The study keeps a margin on each row (1.4 deg on phase_min, 2.6 deg on phase_max, 0.25 dB on loss, 0.5 dB on return loss) and scores the least of the margins divided by these. The chosen point's spread is measured by three whole sign-offs.
      - ``make study``, and the three sign-offs of ``doc/design.rst`` (Sign-off figures): margins of 1.60 deg on phase_min and 2.70 deg on phase_max against spreads of 0.09 and 0.11 deg. The crossings of ``doc/corners.rst`` later moved the point to a narrower M3, which keeps less margin here and meets every row at the crossings.
 
-Random draw of the review
--------------------------
+Random draws of the reviews
+---------------------------
 
 At the review of the extraction pass, ten perturbations of the sizes of that time (M1 15, M2 10 and M3 75 fingers, no port coils) were drawn with the seed 20261220 and simulated on the schematic at tt. The issue gives their outcome and two of the figures, which are repeated here. The four that broke no row are cases of ``tests/cases/survivors.tcl`` that expect a row to break on the lossy model of the committed sizes. Three are listed misses, because no row breaks. At the chosen point the lossy model breaks phase_max with k at half its value, so that case passes. The last column gives each survivor's figures on the extracted netlist of the chosen point (phase_min to phase_max, insertion loss and the lower return loss at tt, ss_hot and ff_cold), made by ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0`` on a copy of the tree with the perturbed sizes file and its views. The unperturbed point gives 90.15 to 91.47 deg, 3.13 dB and 16.1 dB at tt, 85.60 to 86.63 deg, 4.00 dB and 13.3 dB at ss_hot, and 90.32 to 93.22 deg, 2.86 dB and 17.6 dB at ff_cold.
 
@@ -283,6 +283,29 @@ At the review of the extraction pass, ten perturbations of the sizes of that tim
      - the layout now draws a C3 down to a 2 um MIM and two MIMs in series (``layout_range_smallest_one_c3``)
 
 The extracted figures under longer gate resistors and under the smaller inverter nmos move by at most 0.1 deg, within the spread between extractions, as the lossy model says. On the first study's point the longer resistors had moved them by up to 0.8 deg, through the routes around them. The two k cases raise the phase by 1 to 2.3 deg, as the model says, and stay inside the window on the extracted netlist.
+
+A second draw was made on the committed sizes by the review that tried the tools as a new user would. Twelve perturbations of ``design/sizes/bit90.tcl`` were drawn with the seed 20261221, and each was built with ``make views`` and judged by ``signoff run signoff/bit90.toml --only drc,lvs,pex,spec``. That issue gives the count caught and the survivor's figures, but not the other eleven perturbations, so they are not named here. The survivor was run again on a clean copy of the committed tree for this table, with the same command and with ``signoff sim signoff/bit90.toml sp --corner tt,ss_hot,ff_cold --samples 0``, which gave the same figures to the last digit. The run of the unperturbed copy gave the figures of the first draw's reference above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 15 35
+
+   * - perturbation
+     - figures at the draw (extracted, worst corner)
+     - outcome
+     - run again (extracted, tt; ss_hot; ff_cold)
+   * - eleven perturbations, not named by the issue
+     - not given
+     - broke a row
+     - not run
+   * - port coils at 0.9 times (54 pH)
+     - 86.21 to 93.77 deg, 4.03 dB, 12.84 dB
+     - no row broken (``survivors_port_coils_point_nine``, a listed miss)
+     - 90.18 to 92.12 deg, 3.13 dB, 15.26 dB; 86.15 to 86.99 deg, 4.00 dB, 12.79 dB; 90.36 to 93.70 deg, 2.80 dB, 19.02 dB
+
+The run again gives the survivor 86.15 to 93.70 deg, at most 4.00 dB and at least 12.79 dB over the three corners, slightly under the issue's figures. A seed given to the Monte Carlo option changes nothing, and no single coil value gives the issue's higher insertion loss together with its higher return loss, so the difference is not explained. The Monte Carlo row passed (89.45 to 91.34 deg over its 40 samples), and leakage and P1dB stay within 0.04 dB and 0.01 nA of the unperturbed point.
+
+The port coils sit in series at IN and OUT in both states, so a change of them turns the phase of both states nearly alike. At 0.9 times the relative phase rises by 0.03 to 0.65 deg, which moves the tightest row, phase_min at ss_hot, away from its bound (its margin grows from 1.60 to 2.15 deg), and return loss at ss_hot falls by 0.47 dB, still 2.79 dB inside. The coils are testbench elements only, so the cell, its layout and its extraction are those of the committed sizes, and DRC, LVS and extraction cannot see the change. On the lossy model every row holds from about 36 to 78 pH of port coil, and breaks at phase_max at ff_cold below that range and at phase_min at ss_hot above it.
 
 .. |rtps3.total_deg| replace:: 85.799
 .. |rtps3.b0_mim_w_um| replace:: 2.09

@@ -101,22 +101,43 @@ proc ::quotes::check_text {text sizes} {
     return $count
 }
 
+# the unit of a sizes key, from its name, or "" for a count or a ratio
+proc ::quotes::unit {key} {
+    set units {ff fF ph pH um um na nA deg deg db dB ohm ohm ghz GHz}
+    set suffix [lindex [split $key _] end]
+    return [expr {[dict exists $units $suffix] ? [dict get $units $suffix] : ""}]
+}
+
+# the first unit among the few words after a number, or "" if none is that close
+proc ::quotes::unit_after {rest} {
+    set words [regexp -all -inline {[^\s,;:()|`*]+} $rest]
+    foreach word [lrange $words 0 2] {
+        if {$word in {fF pH nH um nA deg dB dBm ohm kohm GHz V C s %}} {
+            return $word
+        }
+    }
+    return ""
+}
+
 # Numbers of four or more significant digits that equal a value the sizer wrote, outside the
 # substitutions. A value that the requirement file gives unchanged is the requirement's, not the
-# sizer's, and is left alone.
+# sizer's, and is left alone, as is a number whose unit differs from the key's.
 proc ::quotes::raw_copies {text sizes inputs} {
     set found {}
     set number 0
+    set pattern {(?:^|[^0-9A-Za-z_.|])(-?[0-9]+(?:\.[0-9]+)?)(?![0-9A-Za-z_]|\.[0-9])}
     foreach line [split [body $text] \n] {
         incr number
-        foreach {- printed} [regexp -all -inline {(?:^|[^0-9A-Za-z_.|])(-?[0-9]+(?:\.[0-9]+)?)(?![0-9A-Za-z_]|\.[0-9])} $line] {
+        foreach {span -} [regexp -all -inline -indices $pattern $line] {- printed} [regexp -all -inline $pattern $line] {
             if {[significant $printed] < 4} {
                 continue
             }
+            set unit [unit_after [string range $line [expr {[lindex $span 1] + 1}] end]]
             dict for {block values} $sizes {
                 dict for {key value} $values {
                     if {![string is double -strict $value]} continue
                     if {[dict exists $inputs $block $key] && [dict get $inputs $block $key] eq $value} continue
+                    if {$unit ne "" && $unit ne [unit $key]} continue
                     if {[printed_equal $printed $value]} {
                         lappend found "line $number: $printed is $block.$key ($value)"
                     }
@@ -223,6 +244,12 @@ check quotes_raw_copy_seen {
         "a definition taken for a copy"
     expect {[llength [::quotes::raw_copies "commit a17.83 and v17.83.1" $quotes_sizes $quotes_inputs]] == 0} \
         "a word taken for a copy"
+    expect {[llength [::quotes::raw_copies "17.83 dB of return loss" $quotes_sizes $quotes_inputs]] == 0} \
+        "a figure in another unit taken for a copy"
+    expect {[llength [::quotes::raw_copies "from 85.80 to 86.00 deg" $quotes_sizes $quotes_inputs]] == 1} \
+        "a range in the key's unit went unseen"
+    expect {[llength [::quotes::raw_copies "a total of 85.80 after 127 evaluations, at 220 pH" $quotes_sizes $quotes_inputs]] == 1} \
+        "a unit too far away hid a copy"
 }
 
 # the coil table of the sizer manual against the coil study, and that study against the sizer

@@ -72,3 +72,10 @@ check survivors_gate_resistors_longer {
         dict set design rb_kohm [expr {[dict get $design rb_kohm] * 1.4}]
     }
 }
+
+# the port coils sit in the bench alone, so the layout and its extraction stay as committed
+check survivors_port_coils_point_nine {
+    ::survivors::expect_broken {
+        dict set sizes lp_ph [expr {[dict get $sizes lp_ph] * 0.9}]
+    }
+}
