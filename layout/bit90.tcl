@@ -4,22 +4,31 @@ set block bit90
 set gds_path [file join $root build gds $block.gds]
 set wires_path [file join $root build layout $block.wires]
 
-# sizes
-# Source them in a child interpreter, where none of Magic's globals can meet them.
-proc read_sizes {path} {
-    set reader [interp create]
-    $reader eval [list source $path]
-    set sizes [dict create]
-    foreach name [$reader eval {info globals}] {
-        if {![$reader eval [list array exists $name]]} {
-            dict set sizes $name [$reader eval [list set $name]]
+# sizes, read and checked by the sizer's own procs before anything is drawn
+# A copy of layout/ alone, as the range cases draw under build/tests, finds them in the tree above.
+proc sizer_folder {start} {
+    set folder $start
+    for {set level 0} {$level < 5} {incr level} {
+        if {[file readable [file join $folder sizer sizes.tcl]]} {
+            return [file join $folder sizer]
         }
+        set folder [file dirname $folder]
     }
-    interp delete $reader
-    return $sizes
+    error "no sizer/sizes.tcl in $start or the folders above it"
 }
 
-set sizes [read_sizes [file join $root design sizes $block.tcl]]
+# Magic prints an error in a script it sources and goes on to exit 0, so every failure exits here.
+if {[catch {
+    set sizer [sizer_folder $root]
+    source [file join $sizer inputs.tcl]
+    source [file join $sizer sizes.tcl]
+    set sizes [::gieps::inputs::read [file join $root design sizes $block.tcl]]
+    ::gieps::sizes::check $sizes drawn
+    ::gieps::sizes::check $sizes models
+} message]} {
+    puts stderr "layout/bit90.tcl: $message"
+    exit 1
+}
 
 proc size {name} {
     global sizes
@@ -468,11 +477,8 @@ proc far_stripe {xs from_x} {
 
 # a MIM's plate (Metal5) side, and the half side of its top plate, grown where needed to hold a
 # TopVia2 inside the MIM
-proc mim_shape {name side} {
+proc mim_shape {side} {
     global via2_side
-    if {![string is double -strict $side] || $side < 2.0} {
-        error "$name MIM side $side um is under the generator's 2 um"
-    }
     set half [expr {max($side / 2.0 - 0.2, $via2_side / 2.0)}]
     return [dict create side $side plate [expr {$side + 1.2}] top_half $half reach [expr {max($half, 1.0)}]]
 }
@@ -497,18 +503,16 @@ proc main {} {
     select top cell
 
     # MIM sizes
-    foreach cap {c2 c3} {
+    set c3_count [size c3_mims]
+    set caps [expr {$c3_count > 0 ? {c2 c3} : {c2}}]
+    foreach cap $caps {
         if {[size ${cap}_mim_w_um] != [size ${cap}_mim_l_um]} {
             error "$cap MIM is not square"
         }
     }
-    set c3_count [size c3_mims]
-    if {$c3_count ni {0 1 2}} {
-        error "c3_mims = $c3_count is not 0, 1 or 2"
-    }
-    set c2 [mim_shape C2 [size c2_mim_w_um]]
+    set c2 [mim_shape [size c2_mim_w_um]]
     if {$c3_count > 0} {
-        set c3 [mim_shape C3 [size c3_mim_w_um]]
+        set c3 [mim_shape [size c3_mim_w_um]]
     }
 
     # capacitor column, plates flush right, two C3 MIMs side by side; the inverter above it sets

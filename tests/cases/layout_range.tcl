@@ -139,8 +139,10 @@ check layout_range_c3_count_garbled {
 check layout_range_m1_landings_apart {
     set sizes [range_sizes today]
     dict set sizes m1_w_um 25.5
+    dict set sizes m1_wf_um 1.7
     expect_drawn [draw_layout m1_fingers_wide $sizes]
     dict set sizes m1_w_um 24
+    dict set sizes m1_wf_um 1.6
     refuses {draw_layout m1_fingers_narrow $sizes} "*XM1's fingers of 1.6 um bring the IN and OUT landings within 2.0 um"
 }
 

@@ -1,12 +1,12 @@
-# bit90 sizes at the large end of the layout range, written by hand: each switch at twice
-# today's width and both MIMs at twice today's capacitance; read by
-# tests/cases/layout_range.tcl
+# bit90 sizes at the large end of the layout range: each switch at twice today's width, both
+# MIMs at twice today's capacitance and no port coil; read by tests/cases/layout_range.tcl
 set block bit90
 set f0_ghz 60
 set phase_deg 95.5
 set z0_ohm 50
 set k 0.05
 set q 15
+set lp_ph 0
 set c1_ff 5.607
 set l1_ph 124.683
 set c2_ff 55.9785

@@ -1,12 +1,13 @@
-# bit90 sizes at the small end of the layout range, written by hand: each switch at its
-# least width (half of today's M1 and M2, M3 at 20 um), C2 at the generator's 2 um and C3
-# as two 2 um MIMs in series; read by tests/cases/layout_range.tcl
+# bit90 sizes at the small end of the layout range: each switch at its least width (half of
+# today's M1 and M2, M3 at 20 um), C2 at the generator's 2 um, C3 as two 2 um MIMs in series
+# and no port coil; read by tests/cases/layout_range.tcl
 set block bit90
 set f0_ghz 60
 set phase_deg 95.5
 set z0_ohm 50
 set k 0.05
 set q 15
+set lp_ph 0
 set c1_ff 5.607
 set l1_ph 124.683
 set c2_ff 55.9785

@@ -1,11 +1,12 @@
-# bit90 sizes committed before the layout range, with the row counts and the C3 MIM count
-# added by hand; read by tests/cases/layout_range.tcl
+# bit90 sizes committed before the layout range, with the row counts, the C3 MIM count and a
+# port coil of 0 pH (that point had none) added later; read by tests/cases/layout_range.tcl
 set block bit90
 set f0_ghz 60
 set phase_deg 95.5
 set z0_ohm 50
 set k 0.05
 set q 15
+set lp_ph 0
 set c1_ff 5.607
 set l1_ph 124.683
 set c2_ff 55.9785
