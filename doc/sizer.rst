@@ -18,19 +18,21 @@ L1 and C2 come from equations (6) and (7), for S11 = 0 and the target phase of t
      - range
    * - ``--phase-deg``
      - phase step of the bit
-     - above 0, below 180
+     - above 0, below 180, and for C1 under (1 + k) / ((1 - k) 2000 w0 Z0) below 2 atan(1000 / ((1 + k) / (1 - k) - 2000 w0 C1 Z0)), with C1 in F
    * - ``--f0-ghz``
      - centre frequency
      - above 0
    * - ``--c1-ff``
      - off capacitance of the bridging switch
-     - 0 or more
+     - 0 or more, below 500 / (w0 Z0 sin(phi / 2)) with C1 in F
    * - ``--k``
      - coupling of the L1 pair
      - 0 to 0.5
    * - ``--z0-ohm``
      - port impedance, 50 if not given
      - above 0
+
+L1, C2 and C3 are positive for every phase, k and C1 in range, and (5) is the exact slope of (4). What can fail is the centred difference that checks (5), once a term of (4) turns so sharply near w0 that its step (1e-5 w0) no longer resolves it. The bounds on C1 and on the phase hold that difference within 4e-4 of (5), against the check's 1e-3. At 60 GHz and 50 ohm they are 37513 fF at 90 deg, and 179.873 deg with C1 = 0 and k = 0.05, and in C1 they lie 1.6 to 13 times inside the point where the check would fail. The check itself stays behind them.
 
 It prints ``l1_ph``, ``c2_ff``, ``l2_ph`` and ``c3_ff``. The k = 0.05 point of Table I is::
 
@@ -81,7 +83,7 @@ The relative phase of a state is its phase minus that of state 1, the sign used 
      - range
    * - ``--lt-ph``
      - series coil L_T
-     - above 0, and long enough that C_V1-min and C_Fix are positive
+     - above Z0 tan(T/4) (r + 1) / (w0 (r - 1)), where C_Fix turns positive, and below 1e6 Z0 / w0
    * - ``--total-deg``
      - total phase of the design equations
      - above 0, below 180
@@ -101,7 +103,7 @@ The relative phase of a state is its phase minus that of state 1, the sign used 
      - ideal step of the rms error, the total over 2^N - 1 if not given
      - above 0
 
-It prints ``cv1_min_ff``, ``cfix_ff``, ``phase_1_deg`` to ``phase_2^N_deg`` and ``rms_deg``. C_V1-min needs w0 L_T > Z0 tan(T/4), and C_Fix needs w0 L_T (r - 1) > Z0 tan(T/4) (r + 1), which at 78.75 deg and r = 3 are 47.46 pH and 94.91 pH. The 140 pH column of Table II is::
+It prints ``cv1_min_ff``, ``cfix_ff``, ``phase_1_deg`` to ``phase_2^N_deg`` and ``rms_deg``. C_V1-min needs w0 L_T > Z0 tan(T/4), and C_Fix needs w0 L_T (r - 1) > Z0 tan(T/4) (r + 1), which at 78.75 deg and r = 3 are 47.46 pH and 94.91 pH. The upper bound keeps the rounding of X in (17) from moving the phases by more than 1e-7 deg. The 140 pH column of Table II is::
 
     $ bin/gieps reflective --lt-ph 140 --total-deg 78.75 --ratio 3 --bits 3 --f0-ghz 60
     cv1_min_ff = 2.74964
@@ -116,12 +118,12 @@ It prints ``cv1_min_ff``, ``cfix_ff``, ``phase_1_deg`` to ``phase_2^N_deg`` and 
     phase_8_deg = 78.75
     rms_deg = 10.172
 
-Every command checks its options, and a missing, repeated, unknown, garbled or out-of-range option stops it with a message that names the option and its value.
+Every command checks its options, and a missing, repeated, unknown, garbled or out-of-range option stops it with a message that names the option and its value. A bound that depends on other options is computed from them and given with them, for example ``--c1-ff = 1e9 must be below 37513.18 for --phase-deg 90, --f0-ghz 60, --z0-ohm 50``.
 
 The paper's tables
 ------------------
 
-``tests/fixtures/table1.txt`` and ``table2.txt`` hold Tables I and II as the paper prints them. They are generated from the paper's plain text by ``tests/fixtures/paper_tables.tcl``, and the numbers are never typed by hand. ``bin/gieps table 1`` and ``bin/gieps table 2`` recompute every entry from the equations above (Table I at C1 = 20 fF, Z0 = 50 ohm, 60 GHz and 90 deg, Table II at r = 3, N = 3, Z0 = 50 ohm, 60 GHz and a total of 78.75 deg) and print it beside the paper's value, with the difference and whether it lies within half a unit of the paper's last printed digit. The suite holds each entry to that tolerance. Of the 84 entries, 75 reproduce. The nine that do not are listed misses of the suite (``tests/misses``).
+``tests/fixtures/table1.txt`` and ``table2.txt`` hold Tables I and II as the paper prints them. They are generated from the paper's plain text by ``tests/fixtures/paper_tables.tcl``, and the numbers are never typed by hand. ``bin/gieps table 1`` and ``bin/gieps table 2`` recompute every entry from the equations above (Table I at C1 = 20 fF, Z0 = 50 ohm, 60 GHz and 90 deg, Table II at r = 3, N = 3, Z0 = 50 ohm, 60 GHz and a total of 78.75 deg) and print it beside the paper's value, under a header line that names the columns, with the difference and whether it lies within half a unit of the paper's last printed digit. The suite holds each entry to that tolerance. Of the 84 entries, 75 reproduce. The nine that do not are listed misses of the suite (``tests/misses``).
 
 .. list-table:: Entries that do not reproduce
    :header-rows: 1
@@ -179,7 +181,7 @@ The equations are checked against ngspice runs of the same ideal load (``tests/c
 rtps3 design mode
 -----------------
 
-``bin/gieps size rtps3`` reads ``design/rtps3.tcl`` and ``design/kit.tcl`` and writes ``build/sizes/rtps3.tcl``, which is committed as ``design/sizes/rtps3.tcl``. L_T and r are inputs, and the sizer chooses only the total phase T of equations (21) and (22).
+``bin/gieps size rtps3`` reads ``design/rtps3.tcl`` and ``design/kit.tcl`` and writes ``build/sizes/rtps3.tcl``, which is committed as ``design/sizes/rtps3.tcl``. A variant of either requirement is sized by ``bin/gieps size BLOCK --design FILE --out DIR``, which writes ``DIR/BLOCK.tcl`` alone, with FILE named in its first line. ``--design`` needs ``--out``, and DIR may not then be ``build/sizes`` or ``design/sizes``. L_T and r are inputs, and the sizer chooses only the total phase T of equations (21) and (22).
 
 .. list-table:: Inputs of ``design/rtps3.tcl``
    :header-rows: 1

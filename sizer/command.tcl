@@ -5,12 +5,15 @@ namespace eval ::gieps::command {}
 # "--name value" pairs into a dict keyed by option, each option known and given once
 proc ::gieps::command::options {arguments known} {
     set values [dict create]
-    if {[llength $arguments] % 2} {
-        error "option [lindex $arguments end] has no value"
-    }
-    foreach {option value} $arguments {
+    set count [llength $arguments]
+    for {set index 0} {$index < $count} {incr index 2} {
+        set option [lindex $arguments $index]
         if {$option ni $known} {
             error "unknown option $option (known: [join $known {, }])"
+        }
+        set value [lindex $arguments [expr {$index + 1}]]
+        if {$index + 1 >= $count || $value in $known} {
+            error "option $option has no value"
         }
         if {[dict exists $values $option]} {
             error "option $option is given twice"
@@ -20,9 +23,32 @@ proc ::gieps::command::options {arguments known} {
     return $values
 }
 
+# "--name value, ..." of the options that a bound was computed from
+proc ::gieps::command::naming {given options} {
+    return [join [lmap option $options {string cat $option " " [dict get $given $option]}] ", "]
+}
+
+# Tcl carries an infinite product on, and stops on an undefined result with a
+# bare "domain error", so both are named by the options in its place
+proc ::gieps::command::finite {value} {
+    if {!(abs($value) < Inf)} {
+        return -code error -errorcode {ARITH OVERFLOW} "$value is not finite"
+    }
+    return $value
+}
+
+proc ::gieps::command::evaluate {given options script} {
+    try {
+        return [uplevel 1 $script]
+    } trap ARITH {} {
+        error "the equations leave the floating-point range at [naming $given $options]"
+    }
+}
+
 proc ::gieps::command::bridged_t {arguments} {
     set in ::gieps::inputs::number
-    set given [options $arguments {--phase-deg --f0-ghz --c1-ff --k --z0-ohm}]
+    set known {--phase-deg --f0-ghz --c1-ff --k --z0-ohm}
+    set given [options $arguments $known]
     if {![dict exists $given --z0-ohm]} {
         dict set given --z0-ohm 50
     }
@@ -32,9 +58,23 @@ proc ::gieps::command::bridged_t {arguments} {
     set k [$in $given --k min 0 max 0.5]
     set z0 [$in $given --z0-ohm above 0]
 
-    set w0 [expr {2.0 * $::gieps::pi * $f0 * 1e9}]
-    set form [::gieps::bridged_t::closed_form $w0 $z0 [expr {$c1 * 1e-15}] $k \
-        [expr {$phase * $::gieps::pi / 180.0}]]
+    evaluate $given $known {
+        set w0 [finite [expr {2.0 * $::gieps::pi * $f0 * 1e9}]]
+        set phi [expr {$phase * $::gieps::pi / 180.0}]
+
+        set most [expr {[::gieps::bridged_t::c1_max $w0 $z0 $phi] * 1e15}]
+        if {$c1 >= $most} {
+            error [format "--c1-ff = %s must be below %.7g for %s" [dict get $given --c1-ff] $most \
+                [naming $given {--phase-deg --f0-ghz --z0-ohm}]]
+        }
+        set most [expr {[::gieps::bridged_t::phase_max $w0 $z0 [expr {$c1 * 1e-15}] $k] * 180.0 / $::gieps::pi}]
+        if {$phase >= $most} {
+            error [format "--phase-deg = %s must be below %.7g for %s" [dict get $given --phase-deg] $most \
+                [naming $given {--f0-ghz --c1-ff --k --z0-ohm}]]
+        }
+
+        set form [::gieps::bridged_t::closed_form $w0 $z0 [expr {$c1 * 1e-15}] $k $phi]
+    }
     return [list \
         l1_ph [expr {[dict get $form l1] * 1e12}] \
         c2_ff [expr {[dict get $form c2] * 1e15}] \
@@ -61,9 +101,23 @@ proc ::gieps::command::reflective {arguments} {
         set step [$in $given --step-deg above 0]
     }
 
-    set w0 [expr {2.0 * $::gieps::pi * $f0 * 1e9}]
-    set point [::gieps::reflective::point $w0 $z0 [expr {$lt * 1e-12}] \
-        [expr {$total * $::gieps::pi / 180.0}] $ratio $bits]
+    evaluate $given {--lt-ph --total-deg --ratio --bits --f0-ghz --z0-ohm} {
+        set w0 [finite [expr {2.0 * $::gieps::pi * $f0 * 1e9}]]
+        set radians [expr {$total * $::gieps::pi / 180.0}]
+
+        set least [expr {[::gieps::reflective::lt_min $w0 $z0 $radians $ratio] * 1e12}]
+        if {$lt <= $least} {
+            error [format "--lt-ph = %s must be above %.7g for %s" [dict get $given --lt-ph] $least \
+                [naming $given {--total-deg --ratio --f0-ghz --z0-ohm}]]
+        }
+        set most [expr {[::gieps::reflective::lt_max $w0 $z0] * 1e12}]
+        if {$lt >= $most} {
+            error [format "--lt-ph = %s must be below %.7g for %s" [dict get $given --lt-ph] $most \
+                [naming $given {--f0-ghz --z0-ohm}]]
+        }
+
+        set point [::gieps::reflective::point $w0 $z0 [expr {$lt * 1e-12}] $radians $ratio $bits]
+    }
     set result [list \
         cv1_min_ff [expr {[dict get $point cv1_min] * 1e15}] \
         cfix_ff [expr {[dict get $point cfix] * 1e15}]]

@@ -80,6 +80,20 @@ proc ::gieps::reflective::cfix {w0 z0 lt total ratio bits} {
     return [expr {($w0 * $lt * ($ratio - 1.0) - $z0 * $t * ($ratio + 1.0)) / ($w0 * ($ratio - 1.0) * $denominator)}]
 }
 
+# Shortest L_T of a design point. (21) and (22) share the denominator
+# w0^2 L_T^2 - Z0^2 tan^2(T/4), so C_V1-min is positive for w0 L_T > Z0 tan(T/4),
+# and C_Fix needs w0 L_T (r - 1) > Z0 tan(T/4) (r + 1), the higher of the two.
+proc ::gieps::reflective::lt_min {w0 z0 total ratio} {
+    return [expr {$z0 * tan($total / 4.0) * ($ratio + 1.0) / ($w0 * ($ratio - 1.0))}]
+}
+
+# Longest L_T. X of (17) is the small difference of w0 L_T and 1 / (w0 C), so
+# it carries a rounding error of about 1e-16 w0 L_T. Holding w0 L_T under
+# 1e6 Z0 keeps the phases of (14) within 1e-7 deg.
+proc ::gieps::reflective::lt_max {w0 z0} {
+    return [expr {1e6 * $z0 / $w0}]
+}
+
 # relative phases in degrees, each state minus state 1, from absolute phases
 # in radians; a step of more than 180 deg between neighbours is unwrapped
 proc ::gieps::reflective::relative {phases} {

@@ -207,6 +207,7 @@ proc ::gieps::tables::report {table {path ""}} {
                 [expr {$digits - 2}] [dict get $result tolerance]]]
     }
 
+    set lines [linsert $lines 0 {entry paper recomputed difference {verdict tolerance}}]
     set widths {0 0 0 0}
     foreach line $lines {
         foreach column {0 1 2 3} {

@@ -1,4 +1,4 @@
-# bridged-t and reflective command lines
+# command lines of bin/gieps
 
 proc gieps_run {args} {
     set status [catch {exec tclsh [file join $::harness::root bin gieps] {*}$args 2>@1} output]
@@ -31,10 +31,11 @@ proc gieps_refuses {pattern args} {
     }
 }
 
-# the option's own check passes; the point may still fail for its elements
+# The option's own check passes, though the point may still fail for another
+# option. A bound that depends on this one lists it as "--name value", with no "=".
 proc gieps_accepts {option args} {
     lassign [gieps_run {*}$args] status output
-    if {$status != 0 && [string match "*$option*" $output]} {
+    if {$status != 0 && ([string match "*$option = *" $output] || [string match "*$option is *" $output])} {
         error "gieps $args refused $option: $output"
     }
 }
@@ -91,11 +92,8 @@ foreach {name option inside outside pattern} {
     }} [lrange $table_1_point 1 end] $option $inside $outside $pattern]
 }
 
-# The short-coil bounds at a total of 78.75 deg and r = 3 come from (21) and
-# (22): C_V1-min needs w0 L_T > Z0 tan(T/4), that is 47.46 pH, and C_Fix
-# needs w0 L_T (r - 1) > Z0 tan(T/4) (r + 1), that is 94.91 pH.
 foreach {name option inside outside pattern} {
-    lt_zero      --lt-ph      0.001   0       "*--lt-ph = 0 must be above 0*"
+    lt_zero      --lt-ph      95.0    0       "*--lt-ph = 0 must be above 0*"
     total_low    --total-deg  0.001   0       "*--total-deg = 0 must be above 0*"
     total_high   --total-deg  179.9   180     "*--total-deg = 180 must be below 180*"
     ratio        --ratio      1.001   1       "*--ratio = 1 must be above 1*"
@@ -104,19 +102,11 @@ foreach {name option inside outside pattern} {
     frequency    --f0-ghz     0.001   0       "*--f0-ghz = 0 must be above 0*"
     impedance    --z0-ohm     0.001   0       "*--z0-ohm = 0 must be above 0*"
     step         --step-deg   0.001   0       "*--step-deg = 0 must be above 0*"
-    cfix_short   --lt-ph      95.0    94.8    "*C_Fix = -* fF is not positive at L_T = 94.8 pH*"
-    cv1_short    --lt-ph      47.5    47.4    "*C_V1-min = -* fF is not positive at L_T = 47.4 pH*"
 } {
     check command_reflective_$name [list apply {{point option inside outside pattern} {
         gieps_accepts $option reflective {*}[dict replace $point $option $inside]
         gieps_refuses $pattern reflective {*}[dict replace $point $option $outside]
     }} [lrange $table_2_point 1 end] $option $inside $outside $pattern]
-}
-
-# between the two bounds only C_Fix is negative, and above both the point holds
-check command_reflective_between_bounds {
-    gieps_values reflective {*}[dict replace [lrange $table_2_point 1 end] --lt-ph 95.0]
-    gieps_refuses "*C_Fix = -* fF is not positive at L_T = 47.5 pH*" reflective {*}[dict replace [lrange $table_2_point 1 end] --lt-ph 47.5]
 }
 
 check command_garbled_numbers {
@@ -132,4 +122,436 @@ check command_missing_arguments {
     gieps_refuses "*option --k has no value*" {*}[lrange $table_1_point 0 7]
     gieps_refuses "*unknown option --q*" {*}$table_1_point --q 15
     gieps_refuses "*option --ratio is given twice*" {*}$table_2_point --ratio 3
+    gieps_refuses "*option --f0-ghz has no value*" {*}[lreplace $table_1_point 4 4]
+}
+
+# bounds that depend on other options
+
+namespace eval ::commands_cases {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# the number after "must be below" or "must be above" in a refusal
+proc ::commands_cases::bound_in {output} {
+    if {![regexp {must be (?:below|above) (\S+) for } $output -> bound] || ![string is double -strict $bound]} {
+        error "no bound in \"$output\""
+    }
+    return $bound
+}
+
+proc ::commands_cases::w0 {f0} {
+    variable pi
+    return [expr {2.0 * $pi * $f0 * 1e9}]
+}
+
+# C1 below 500 / (w0 Z0 sin(phi / 2)), in fF
+foreach {name phase f0 k z0} {
+    90_deg  90   60  0.05  50
+    30_deg  30   60  0.3   50
+    150_deg 150  20  0.5   75
+    10_deg  10   1   0     25
+} {
+    check command_bridged_t_c1_bound_$name [list apply {{phase f0 k z0} {
+        set phi [expr {$phase * $::commands_cases::pi / 180.0}]
+        set bound [expr {500.0 / ([::commands_cases::w0 $f0] * $z0 * sin($phi / 2.0)) * 1e15}]
+        set point [list --phase-deg $phase --f0-ghz $f0 --k $k --z0-ohm $z0]
+        set inside [format %.10g [expr {$bound * (1.0 - 1e-4)}]]
+        set outside [format %.10g [expr {$bound * (1.0 + 1e-4)}]]
+
+        set values [gieps_values bridged-t {*}$point --c1-ff $inside]
+        expect {[dict get $values c3_ff] > 0} "c3_ff = [dict get $values c3_ff] just inside"
+
+        lassign [gieps_run bridged-t {*}$point --c1-ff $outside] status output
+        expect {$status != 0} "--c1-ff $outside passed: $output"
+        expect {[string match "*--c1-ff = $outside must be below * for --phase-deg $phase, --f0-ghz $f0, --z0-ohm $z0\n*" $output]} \
+            "refused with \"$output\""
+        relative [::commands_cases::bound_in $output] $bound 1e-6 "printed bound"
+
+        # the equations still hold there, so the bound is the option's own and not the backstop's
+        ::gieps::bridged_t::closed_form [::commands_cases::w0 $f0] $z0 [expr {$outside * 1e-15}] $k $phi
+    }} $phase $f0 $k $z0]
+}
+
+check command_bridged_t_c1_far_out {
+    gieps_refuses "*--c1-ff = 1e9 must be below 37513.* for --phase-deg 90, --f0-ghz 60, --z0-ohm 50\n*" \
+        {*}[lreplace $table_1_point 6 6 1e9]
+}
+
+# the slope check stays behind the bound
+check command_bridged_t_backstop {
+    refuses {::gieps::bridged_t::closed_form [::commands_cases::w0 60] 50 1e-6 0.05 [expr {$::commands_cases::pi / 2.0}]} \
+        "*equation (5) gives a slope of*"
+}
+
+# phi below 2 atan(1000 / ((1 + k) / (1 - k) - 2000 w0 C1 Z0)), in deg
+foreach {name c1 k f0 z0} {
+    c1_zero_k_0.05  0      0.05  60  50
+    c1_zero_k_0.5   0      0.5   60  50
+    c1_0.02_k_0.2   0.02   0.2   60  50
+    c1_0.5_1_ghz    0.5    0.1   1   30
+} {
+    check command_bridged_t_phase_bound_$name [list apply {{c1 k f0 z0} {
+        set w0 [::commands_cases::w0 $f0]
+        set excess [expr {(1.0 + $k) / (1.0 - $k) - 2000.0 * $w0 * $c1 * 1e-15 * $z0}]
+        expect {$excess > 0} "no phase bound at --c1-ff $c1"
+        set bound [expr {2.0 * atan(1000.0 / $excess) * 180.0 / $::commands_cases::pi}]
+        set gap [expr {180.0 - $bound}]
+        set point [list --f0-ghz $f0 --c1-ff $c1 --k $k --z0-ohm $z0]
+        set inside [format %.12g [expr {$bound - 1e-3 * $gap}]]
+        set outside [format %.12g [expr {$bound + 1e-3 * $gap}]]
+
+        set values [gieps_values bridged-t {*}$point --phase-deg $inside]
+        expect {[dict get $values c3_ff] > 0} "c3_ff = [dict get $values c3_ff] just inside"
+
+        lassign [gieps_run bridged-t {*}$point --phase-deg $outside] status output
+        expect {$status != 0} "--phase-deg $outside passed: $output"
+        expect {[string match "*--phase-deg = $outside must be below * for --f0-ghz $f0, --c1-ff $c1, --k $k, --z0-ohm $z0\n*" $output]} \
+            "refused with \"$output\""
+        near [::commands_cases::bound_in $output] $bound 1e-4 "printed bound"
+        ::gieps::bridged_t::closed_form $w0 $z0 [expr {$c1 * 1e-15}] $k [expr {$outside * $::commands_cases::pi / 180.0}]
+    }} $c1 $k $f0 $z0]
+}
+
+# from about 0.08 fF at 60 GHz and 50 ohm the phase has no bound short of 180 deg
+check command_bridged_t_phase_unbounded {
+    set values [gieps_values bridged-t --phase-deg 179.9999 --f0-ghz 60 --c1-ff 0.2 --k 0.5]
+    expect {[dict get $values c3_ff] > 0} "c3_ff = [dict get $values c3_ff]"
+}
+
+# L_T above Z0 tan(T/4) (r + 1) / (w0 (r - 1)), in pH
+foreach {name total ratio f0 z0} {
+    table_2   78.75  3    60  50
+    low_ratio 45     1.5  30  75
+    wide      170    8    90  25
+} {
+    check command_reflective_lt_bound_$name [list apply {{total ratio f0 z0} {
+        set w0 [::commands_cases::w0 $f0]
+        set bound [expr {$z0 * tan($total * $::commands_cases::pi / 720.0) * ($ratio + 1.0) / ($w0 * ($ratio - 1.0)) * 1e12}]
+        set point [list --total-deg $total --ratio $ratio --bits 3 --f0-ghz $f0 --z0-ohm $z0]
+        set inside [format %.10g [expr {$bound * (1.0 + 1e-4)}]]
+        set outside [format %.10g [expr {$bound * (1.0 - 1e-4)}]]
+
+        set values [gieps_values reflective --lt-ph $inside {*}$point]
+        expect {[dict get $values cv1_min_ff] > 0 && [dict get $values cfix_ff] > 0} "just inside gave $values"
+
+        # under the C_V1-min bound as well, the option is named and not the element
+        set under [format %.10g [expr {$bound * ($ratio - 1.0) / ($ratio + 1.0) * 0.99}]]
+        foreach lt [list $outside $under] {
+            lassign [gieps_run reflective --lt-ph $lt {*}$point] status output
+            expect {$status != 0} "--lt-ph $lt passed: $output"
+            expect {[string match "*--lt-ph = $lt must be above * for --total-deg $total, --ratio $ratio, --f0-ghz $f0, --z0-ohm $z0\n*" $output]} \
+                "refused with \"$output\""
+            relative [::commands_cases::bound_in $output] $bound 1e-6 "printed bound"
+        }
+    }} $total $ratio $f0 $z0]
+}
+
+# the element checks stay behind the bound, C_Fix first and C_V1-min under both
+check command_reflective_backstop {
+    set w0 [::commands_cases::w0 60]
+    set total [expr {78.75 * $::commands_cases::pi / 180.0}]
+    refuses {::gieps::reflective::point $w0 50 94.8e-12 $total 3 3} "*C_Fix = -* fF is not positive at L_T = 94.8 pH*"
+    refuses {::gieps::reflective::point $w0 50 47.5e-12 $total 3 3} "*C_Fix = -* fF is not positive at L_T = 47.5 pH*"
+    refuses {::gieps::reflective::point $w0 50 47.4e-12 $total 3 3} "*C_V1-min = -* fF is not positive at L_T = 47.4 pH*"
+}
+
+check command_floating_point_range {
+    gieps_refuses "*leave the floating-point range at --phase-deg 90, --f0-ghz 1e300, --c1-ff 20, --k 0.05, --z0-ohm 50\n*" \
+        {*}[lreplace $table_1_point 4 4 1e300]
+    gieps_refuses "*leave the floating-point range at --lt-ph 140, --total-deg 78.75, --ratio 3, --bits 3, --f0-ghz 1e300, --z0-ohm 50\n*" \
+        {*}[lreplace $table_2_point 10 10 1e300]
+}
+
+# L_T under 1e6 Z0 / w0, where the phases still reach the total
+foreach {name f0 z0} {
+    table_2     60   50
+    tiny_z0     60   1e-3
+    low_f0      0.5  200
+} {
+    check command_reflective_lt_long_$name [list apply {{f0 z0} {
+        set bound [expr {1e6 * $z0 / [::commands_cases::w0 $f0] * 1e12}]
+        set point [list --total-deg 78.75 --ratio 3 --bits 3 --f0-ghz $f0 --z0-ohm $z0]
+        set inside [format %.10g [expr {$bound * (1.0 - 1e-4)}]]
+        set outside [format %.10g [expr {$bound * (1.0 + 1e-4)}]]
+
+        set values [gieps_values reflective --lt-ph $inside {*}$point]
+        near [dict get $values phase_8_deg] 78.75 1e-6 phase_8_deg
+
+        lassign [gieps_run reflective --lt-ph $outside {*}$point] status output
+        expect {$status != 0} "--lt-ph $outside passed: $output"
+        expect {[string match "*--lt-ph = $outside must be below * for --f0-ghz $f0, --z0-ohm $z0\n*" $output]} \
+            "refused with \"$output\""
+        relative [::commands_cases::bound_in $output] $bound 1e-6 "printed bound"
+    }} $f0 $z0]
+}
+
+# without the bound, 140 pH at 1e-300 ohm gave phases of 0 deg throughout and exited 0
+check command_reflective_lt_long_vanishing_z0 {
+    gieps_refuses "*--lt-ph = 140 must be below * for --f0-ghz 60, --z0-ohm 1e-300\n*" {*}$table_2_point --z0-ohm 1e-300
+}
+
+# exit status, standard output and standard error, run from a folder
+proc ::commands_cases::streams {folder args} {
+    set logs [file join $::harness::root build tests commands_streams]
+    file mkdir $logs
+    set out [file join $logs stdout.txt]
+    set err [file join $logs stderr.txt]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec tclsh [file join $::harness::root bin gieps] {*}$args > $out 2> $err} message options]
+    } finally {
+        cd $here
+    }
+    set code 0
+    if {$status} {
+        set reason [dict get $options -errorcode]
+        if {[lindex $reason 0] ne "CHILDSTATUS"} {
+            error "gieps $args did not run: $message"
+        }
+        set code [lindex $reason 2]
+    }
+    set texts {}
+    foreach path [list $out $err] {
+        lappend texts [::gieps::netlist::read_text $path]
+        file delete $path
+    }
+    return [list $code {*}$texts]
+}
+
+foreach spelling {help --help -h} {
+    check command_help_[string trimleft $spelling -] [list apply {{spelling} {
+        lassign [::commands_cases::streams $::harness::root $spelling] code out err
+        expect {$code == 0} "gieps $spelling exited $code"
+        expect {$err eq ""} "gieps $spelling wrote to stderr: $err"
+        foreach text {"usage: gieps size BLOCK" "gieps figures sp|p1db DIR" "build/signoff/bit90/spec/sp/tt"
+                "gieps size BLOCK \[--design FILE --out DIR\]" "gieps table 1|2"} {
+            expect {[string first $text $out] >= 0} "gieps $spelling does not print \"$text\": $out"
+        }
+    }} $spelling]
+}
+unset spelling
+
+foreach {name arguments} {
+    unknown_command  frobnicate
+    no_command       {}
+    help_with_more   {help size}
+    table_alone      table
+    table_3          {table 3}
+    table_twice      {table 1 2}
+    size_alone       size
+    figures_short    {figures sp}
+    netlist_long     {netlist bit90 bit90}
+} {
+    check command_usage_$name [list apply {{arguments} {
+        lassign [::commands_cases::streams $::harness::root {*}$arguments] code out err
+        expect {$code == 2} "gieps $arguments exited $code"
+        expect {$out eq ""} "gieps $arguments wrote to stdout: $out"
+        expect {[string match "usage: gieps *gieps figures sp|p1db DIR*" $err]} "gieps $arguments wrote \"$err\" to stderr"
+    }} $arguments]
+}
+unset name arguments
+
+foreach table {1 2} {
+    check command_table_${table}_header [list apply {{table} {
+        lassign [::commands_cases::streams $::harness::root table $table] code out err
+        expect {$code == 0 && $err eq ""} "gieps table $table exited $code: $err"
+        set lines [split [string trimright $out \n] \n]
+        set header [regexp -all -inline {\S+} [lindex $lines 0]]
+        expect {$header eq {entry paper recomputed difference verdict tolerance}} "first line \"[lindex $lines 0]\""
+        set first [regexp -all -inline {\S+} [lindex $lines 1]]
+        expect {[llength $first] == [llength $header] && [string is double -strict [lindex $first 2]]} \
+            "second line \"[lindex $lines 1]\" does not fit the header"
+    }} $table]
+}
+unset table
+
+# sizing a variant from another folder
+
+# modification time and contents of every file under the repository's folders, or "absent"
+proc ::commands_cases::tree_state {folders} {
+    set state {}
+    foreach folder $folders {
+        set pending [list [file join $::harness::root $folder]]
+        if {![file exists [lindex $pending 0]]} {
+            lappend state $folder absent
+            continue
+        }
+        for {set depth 0} {$depth < 8 && [llength $pending] > 0} {incr depth} {
+            set next {}
+            foreach path [lsort $pending] {
+                foreach file [lsort [glob -nocomplain -types f -directory $path *]] {
+                    lappend state $file [file mtime $file] [::gieps::netlist::read_text $file]
+                }
+                lappend next {*}[glob -nocomplain -types d -directory $path *]
+            }
+            set pending $next
+        }
+        if {[llength $pending] > 0} {
+            error "$folder is deeper than 8 folders"
+        }
+    }
+    return $state
+}
+
+proc ::commands_cases::variant {path phase} {
+    set text [::gieps::netlist::read_text [file join $::harness::root design bit90.tcl]]
+    if {[regsub -line {^set phase_deg \S+$} $text "set phase_deg $phase" text] != 1} {
+        error "design/bit90.tcl has no single phase_deg line"
+    }
+    ::gieps::netlist::write_text $path $text
+}
+
+check command_size_variant {
+    set folder [scratch command_size_variant]
+    set committed [::gieps::inputs::read [file join $::harness::root design sizes bit90.tcl]]
+    expect {[dict get $committed phase_deg] != 92.5} "the committed phase is already 92.5 deg"
+    ::commands_cases::variant [file join $folder variant.tcl] 92.5
+    set before [::commands_cases::tree_state {design build/sizes}]
+
+    lassign [::commands_cases::streams $folder size bit90 --design variant.tcl --out out] code out err
+    expect {$code == 0} "size with --design exited $code: $err"
+
+    expect {[::commands_cases::tree_state {design build/sizes}] eq $before} "design/ or build/sizes/ changed"
+    expect {[lsort [glob -nocomplain -tails -directory $folder *]] eq {out variant.tcl}} \
+        "the folder holds [glob -nocomplain -tails -directory $folder *]"
+    expect {[glob -nocomplain -tails -directory [file join $folder out] *] eq {bit90.tcl}} \
+        "out holds [glob -nocomplain -tails -directory [file join $folder out] *]"
+    set path [file join $folder out bit90.tcl]
+    expect {[string first "wrote $path" $out] == 0} "printed \"$out\""
+
+    set header [lindex [split [::gieps::netlist::read_text $path] \n] 0]
+    set source [file join $folder variant.tcl]
+    expect {$header eq "# generated by bin/gieps size bit90 from $source and design/kit.tcl"} "header \"$header\""
+
+    set sizes [::gieps::inputs::read $path]
+    expect {[dict get $sizes phase_deg] == 92.5} "phase_deg = [dict get $sizes phase_deg]"
+    foreach key {l1_ph l2_ph c2_mim_ff c3_mim_ff model_tt_phase_min_deg} {
+        expect {[dict get $sizes $key] != [dict get $committed $key]} "$key stayed [dict get $committed $key]"
+    }
+}
+
+# --out alone sizes the committed requirement, and writes what bin/gieps size writes to build/sizes
+foreach block {bit90 rtps3} {
+    check command_size_out_alone_$block [list apply {{block} {
+        set folder [scratch command_size_out_$block]
+        set before [::commands_cases::tree_state {design build/sizes}]
+        lassign [::commands_cases::streams $folder size $block --out .] code out err
+        expect {$code == 0} "size $block --out exited $code: $err"
+        expect {[::commands_cases::tree_state {design build/sizes}] eq $before} "design/ or build/sizes/ changed"
+        expect {[glob -nocomplain -tails -directory $folder *] eq "$block.tcl"} \
+            "the folder holds [glob -nocomplain -tails -directory $folder *]"
+        set written [::gieps::netlist::read_text [file join $folder $block.tcl]]
+        expect {$written eq [::gieps::netlist::read_text [file join $::harness::root design sizes $block.tcl]]} \
+            "$block.tcl differs from design/sizes/$block.tcl"
+    }} $block]
+}
+unset block
+
+foreach {name arguments pattern} {
+    missing_design   {--design absent.tcl --out out}           "*cannot read */command_size_refused/absent.tcl*"
+    garbled_design   {--design garbled.tcl --out out}          "*garbled.tcl:1: not a \"set name value\" line*"
+    garbled_value    {--design bad_phase.tcl --out out}        "*phase_deg*"
+    unknown_option   {--design variant.tcl --outdir out}       "*unknown option --outdir (known: --design, --out)*"
+    repeated_option  {--design variant.tcl --out out --out o2} "*option --out is given twice*"
+    repeated_design  {--design variant.tcl --design variant.tcl --out out} "*option --design is given twice*"
+    missing_out      {--design variant.tcl --out}              "*option --out has no value*"
+    missing_file     {--design --out out}                      "*option --design has no value*"
+    design_alone     {--design variant.tcl}                    "*--design needs --out*"
+    into_build_sizes {--design variant.tcl --out ROOT/build/sizes} "*is build/sizes, which holds the sizes of design/bit90.tcl*"
+    into_committed   {--design variant.tcl --out ROOT/design/sizes} "*is design/sizes, which holds the sizes of design/bit90.tcl*"
+    unknown_block    {--design variant.tcl --out out}          "*block bit91 is not known*"
+} {
+    check command_size_refuses_$name [list apply {{name arguments pattern} {
+        set folder [scratch command_size_refused]
+        ::commands_cases::variant [file join $folder variant.tcl] 92.5
+        ::commands_cases::variant [file join $folder bad_phase.tcl] 92,5
+        ::gieps::netlist::write_text [file join $folder garbled.tcl] "set phase_deg\n"
+        set block [expr {$name eq "unknown_block" ? "bit91" : "bit90"}]
+        set arguments [string map [list ROOT $::harness::root] $arguments]
+        set before [::commands_cases::tree_state {design build/sizes}]
+        set files [lsort [glob -nocomplain -tails -directory $folder *]]
+
+        lassign [::commands_cases::streams $folder size $block {*}$arguments] code out err
+        expect {$code != 0} "size $block $arguments exited 0: $out"
+        expect {[string match $pattern $err]} "size $block $arguments said \"$err\", expected $pattern"
+        expect {[::commands_cases::tree_state {design build/sizes}] eq $before} "design/ or build/sizes/ changed"
+        expect {[lsort [glob -nocomplain -tails -directory $folder *]] eq $files} \
+            "the folder holds [glob -nocomplain -tails -directory $folder *]"
+    }} $name $arguments $pattern]
+}
+unset name arguments pattern
+
+# figures of a run folder given relative to the caller's folder
+
+# a band of five points with unequal phases and levels; the worst of each figure is in a different place
+proc ::commands_cases::sp_run {folder} {
+    variable pi
+    file mkdir $folder
+    set phases {91.5 89.0 93.2 90.4 88.7}
+    set levels {
+        0 {{0.90 0.10 0.30} {0.85 0.12 0.10} {0.80 0.20 0.10} {0.88 0.10 0.12} {0.90 0.10 0.10}}
+        1 {{0.70 0.15 0.10} {0.75 0.10 0.10} {0.72 0.10 0.25} {0.65 0.18 0.10} {0.70 0.10 0.10}}
+    }
+    foreach state {0 1} {
+        set lines {}
+        set index 0
+        foreach phase $phases magnitudes [dict get $levels $state] {
+            set frequency [expr {57e9 + 1.5e9 * $index}]
+            set angle [expr {-100.0 - 2.0 * $index + $state * $phase}]
+            set fields {}
+            foreach magnitude $magnitudes degrees [list $angle 30 -30] {
+                set radians [expr {$degrees * $pi / 180.0}]
+                lappend fields $frequency [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]
+            }
+            lappend lines [join $fields]
+            incr index
+        }
+        ::gieps::netlist::write_text [file join $folder sp_d$state.txt] [join $lines \n]\n
+    }
+}
+
+proc ::commands_cases::figures_of {output} {
+    set values [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+            error "not a \"name = value\" line: $line"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+check command_figures_relative_folder {
+    set folder [scratch command_figures_relative]
+    set run [file join $folder run sp tt]
+    ::commands_cases::sp_run $run
+    set expected [dict create phase_min_deg 88.700 phase_max_deg 93.200 \
+        insertion_loss_db [format %.3f [expr {-20.0 * log10(0.65)}]] \
+        return_loss_in_db [format %.3f [expr {-20.0 * log10(0.2)}]] \
+        return_loss_out_db [format %.3f [expr {-20.0 * log10(0.3)}]] phase_ok 1]
+
+    # from the repository's parent, as the issue ran it, then from the scratch folder and the run folder
+    set parent [file dirname $::harness::root]
+    set name [file tail $::harness::root]
+    set relative [string range $run [string length $parent/] end]
+    set here [pwd]
+    cd $parent
+    try {
+        set status [catch {exec tclsh [file join $name bin gieps] figures sp $relative 2>@1} output]
+    } finally {
+        cd $here
+    }
+    expect {$status == 0} "figures from $parent failed: $output"
+    expect {[::commands_cases::figures_of $output] eq $expected} "figures from $parent: $output"
+
+    foreach {from path} [list $folder run/sp/tt $run .] {
+        lassign [::commands_cases::streams $from figures sp $path] code out err
+        expect {$code == 0} "figures sp $path from $from exited $code: $err"
+        expect {[::commands_cases::figures_of $out] eq $expected} "figures sp $path from $from: $out"
+    }
+
+    lassign [::commands_cases::streams $folder figures sp run/sp/ff] code out err
+    expect {$code == 1 && [string match "*cannot read $folder/run/sp/ff/sp_d0.txt*" $err]} \
+        "a missing run folder gave $code: $err"
 }

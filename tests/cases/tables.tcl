@@ -418,9 +418,13 @@ foreach table {1 2} {
     check table_command_table_$table [list apply {{table} {
         set output [exec tclsh [file join $::harness::root bin gieps] table $table]
         set lines [split [string trimright $output \n] \n]
+        set header [lindex $lines 0]
+        expect {[regexp -all -inline {\S+} $header] eq {entry paper recomputed difference verdict tolerance}} \
+            "header line \"$header\""
+        set lines [lrange $lines 1 end]
         set expected [::tables_cases::expected_entries $table]
         expect {[llength $lines] == [llength $expected]} \
-            "[llength $lines] lines, expected one for each of [llength $expected] entries"
+            "[llength $lines] lines under the header, expected one for each of [llength $expected] entries"
         foreach line $lines entry $expected {
             expect {[lindex $line 0] eq $entry} "line \"$line\" where $entry was expected"
             expect {[llength $line] == 6 && [lindex $line 4] in {within outside}} "line \"$line\" is not an entry line"

@@ -15,11 +15,13 @@ Both commands do all the set-up on a fresh machine that has the tools below. `.c
 |---|---|
 | `bin/gieps size bit90` | element values and device sizes in `build/sizes/bit90.tcl` |
 | `bin/gieps size rtps3` | the design mode of the 3-bit reflective bit: its total phase, element values and device sizes in `build/sizes/rtps3.tcl` |
+| `bin/gieps size BLOCK --design FILE --out DIR` | sizes a variant of the requirement, FILE, into `DIR/BLOCK.tcl` and leaves `design/` and `build/sizes/` as they are (`--design` needs `--out`) |
 | `bin/gieps bridged-t --phase-deg P --f0-ghz F --c1-ff C --k K` | one point of the bridged-T equations |
 | `bin/gieps reflective --lt-ph L --total-deg T --ratio R --bits N --f0-ghz F` | one point of the reflective-load equations |
-| `bin/gieps table 1`, `bin/gieps table 2` | the paper's Tables I and II recomputed beside the printed values |
+| `bin/gieps table 1`, `bin/gieps table 2` | the paper's Tables I and II recomputed beside the printed values, under a header line that names the columns |
 | `bin/gieps netlist bit90` | `build/cells/bit90.spice` and the coil and wiring values in `build/models/bit90.spice`, from the committed `design/sizes/bit90.tcl` |
-| `bin/gieps figures sp DIR` | the figures of an sp bench run from its data files |
+| `bin/gieps figures sp DIR`, `bin/gieps figures p1db DIR` | the figures of one testbench at one corner from the data files in its run folder (for example `build/signoff/bit90/spec/sp/tt`) |
+| `bin/gieps help` | the usage (also `--help` and `-h`) |
 | `make kit` | measures the device figures and rewrites `design/kit.tcl` |
 | `bin/gieps backannotate bit90 DIR` | writes the wiring of an extracted netlist (`DIR/netlists/bit90.spice`, from `signoff run signoff/bit90.toml --only pex --out DIR`) into the extraction pass of `design/bit90.tcl` |
 | `make annotate` | the extraction pass: size, views, extraction and back-annotation, at most three passes, failing if the wiring still moves |
@@ -29,7 +31,7 @@ Both commands do all the set-up on a fresh machine that has the tools below. `.c
 | `signoff sim signoff/bit90_crossings.toml sp --corner ss_cold,ff_hot_low,ss_hot_rc_bcs,ff_cold_rc_wcs --samples 0 --out DIR` | the sp figures at the corner crossings (`doc/corners.rst`), outside CI |
 | `make plots RUN=DIR` | the datasheet's plots from the sp runs of a sign-off (`--out DIR`); needs gnuplot |
 
-`design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`. bit90's datasheet is `doc/bit90.rst`, its design notes `doc/design.rst`, and its corner crossings `doc/corners.rst`.
+Files and folders given to `bin/gieps` are taken from the current directory. Every value of `design/sizes/bit90.tcl` that the netlist and the layout read is checked (a number, within the range of the kit's device generators) before either writes anything. `design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`. bit90's datasheet is `doc/bit90.rst`, its design notes `doc/design.rst`, and its corner crossings `doc/corners.rst`.
 
 ## Listed misses
 
