@@ -31,7 +31,7 @@ Both commands do all the set-up on a fresh machine that has the tools below. `.c
 | `signoff sim signoff/bit90_crossings.toml sp --corner ss_cold,ff_hot_low,ss_hot_rc_bcs,ff_cold_rc_wcs --samples 0 --out DIR` | the sp figures at the corner crossings (`doc/corners.rst`), outside CI |
 | `make plots RUN=DIR` | the datasheet's plots from the sp runs of a sign-off (`--out DIR`); needs gnuplot |
 
-Files and folders given to `bin/gieps` are taken from the current directory. Every value of `design/sizes/bit90.tcl` that the netlist and the layout read is checked (a number, within the range of the kit's device generators) before either writes anything. `design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`. bit90's datasheet is `doc/bit90.rst`, its design notes `doc/design.rst`, and its corner crossings `doc/corners.rst`.
+Files and folders given to `bin/gieps` are taken from the current directory. Every value of `design/sizes/bit90.tcl` that the netlist and the layout read is checked (a number, within the range of the kit's device generators) before either writes anything. `design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. A document quotes a value of a sizes file only through a reStructuredText substitution named after its block and key (`|rtps3.total_deg|`, defined at the end of the document), and the suite compares each one with the committed file, so a resize that leaves a document behind fails it. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`. bit90's datasheet is `doc/bit90.rst`, its design notes `doc/design.rst`, and its corner crossings `doc/corners.rst`.
 
 ## Listed misses
 
