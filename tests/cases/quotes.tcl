@@ -62,7 +62,9 @@ proc ::quotes::body {text} {
 # every BLOCK.KEY substitution checked against the sizes; the count of them
 proc ::quotes::check_text {text sizes} {
     set defined [definitions $text]
-    set body [body $text]
+
+    # a substitution inside an inline literal is text, not a use
+    set prose [regsub -all {`+[^`]*`+} [body $text] ""]
     set count 0
     dict for {name printed} $defined {
         if {[string first . $name] < 0} {
@@ -88,12 +90,12 @@ proc ::quotes::check_text {text sizes} {
         } elseif {$printed ne $value} {
             error "|$name| reads \"$printed\", the sizes of $block hold \"$value\""
         }
-        if {[string first |$name| $body] < 0} {
+        if {[string first |$name| $prose] < 0} {
             error "|$name| is defined but never used"
         }
         incr count
     }
-    foreach {- name} [regexp -all -inline {\|([a-z][a-z0-9]*\.[a-z][a-z0-9_]*)\|} $body] {
+    foreach {- name} [regexp -all -inline {\|([a-z][a-z0-9]*\.[a-z][a-z0-9_]*)\|} $prose] {
         if {![dict exists $defined $name]} {
             error "|$name| is used but not defined"
         }
@@ -230,7 +232,10 @@ check quotes_garbled_value_fails {
 
 check quotes_unused_or_undefined_fails {
     refuses {::quotes::check_text "no use\n.. |rtps3.total_deg| replace:: 85.80\n" $quotes_sizes} "*defined but never used"
+    refuses {::quotes::check_text "``|rtps3.total_deg|``\n.. |rtps3.total_deg| replace:: 85.80\n" $quotes_sizes} "*defined but never used"
     refuses {::quotes::check_text "a use of |rtps3.cfix_ff| fF\n" $quotes_sizes} "*used but not defined"
+    expect {[::quotes::check_text "written as ``|rtps3.cfix_ff|`` or `|rtps3.cfix_ff|`\n" $quotes_sizes] == 0} \
+        "a substitution in a literal taken for a use"
     refuses {::quotes::check_text "|rtps3.cfix_ff|\n.. |rtps3.cfix_ff| replace:: 17.83\n.. |rtps3.cfix_ff| replace:: 17.83\n" $quotes_sizes} "*defined twice"
 }
 
