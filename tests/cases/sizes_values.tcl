@@ -14,20 +14,6 @@ set limits {
     f0_ghz - -  l1_ph - -  l2_ph - -  k 0 0.5  q - -  lp_ph 0 -
 }
 
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc checked {sizes} {
     ::gieps::sizes::check $sizes drawn
     ::gieps::sizes::check $sizes models
@@ -74,7 +60,7 @@ check sizes_values_table_covers_views {
     expect {[lsort $table] eq [lsort $listed]} "the table holds [lsort $table], this file [lsort $listed]"
 
     set read {}
-    set template [read_file [file join $::harness::root cells bit90.spice.in]]
+    set template [::gieps::netlist::read_text [file join $::harness::root cells bit90.spice.in]]
     foreach {- key} [regexp -all -inline {@([a-z0-9_]+)@} $template] {
         lappend read $key
     }
@@ -88,7 +74,7 @@ check sizes_values_table_covers_views {
         lappend read $key
     }
     set drawn 0
-    foreach {- key} [regexp -all -inline {\[size ([a-z0-9_]+)\]} [read_file [file join $::harness::root layout bit90.tcl]]] {
+    foreach {- key} [regexp -all -inline {\[size ([a-z0-9_]+)\]} [::gieps::netlist::read_text [file join $::harness::root layout bit90.tcl]]] {
         lappend read $key
         incr drawn
     }
@@ -267,7 +253,7 @@ proc views_tree {name sizes} {
     dict for {key value} $sizes {
         append text [list set $key $value] \n
     }
-    write_file [file join $folder design sizes bit90.tcl] $text
+    ::gieps::netlist::write_text [file join $folder design sizes bit90.tcl] $text
     return $folder
 }
 
@@ -277,7 +263,7 @@ proc routes_file {folder} {
     set text [join {
         {IN port 4.65 2.10 TopMetal2} {OUT port 7.63 2.10 TopMetal2} {MID port 11.85 2.00 TopMetal2}
         {X port 8.15 2.00 Metal5} {VSS inner 14.76 2.40 Metal5}} \n]\n
-    write_file [file join $folder build layout bit90.wires] $text
+    ::gieps::netlist::write_text [file join $folder build layout bit90.wires] $text
     return [dict create build/layout/bit90.wires $text]
 }
 
@@ -329,7 +315,7 @@ proc expect_unwritten {folder {before {}}} {
     foreach path $::outputs {
         set full [file join $folder $path]
         if {[dict exists $before $path]} {
-            expect {[read_file $full] eq [dict get $before $path]} "$path was rewritten"
+            expect {[::gieps::netlist::read_text $full] eq [dict get $before $path]} "$path was rewritten"
         } else {
             expect {![file exists $full]} "$path was written"
         }
@@ -342,8 +328,8 @@ check sizes_values_netlist_committed {
     routes_file $folder
     lassign [netlist_run $folder] status output
     expect {$status == 0} "bin/gieps netlist failed on the committed sizes: $output"
-    set cell [read_file [file join $folder build cells bit90.spice]]
-    set models [read_file [file join $folder build models bit90.spice]]
+    set cell [::gieps::netlist::read_text [file join $folder build cells bit90.spice]]
+    set models [::gieps::netlist::read_text [file join $folder build models bit90.spice]]
     expect {[string first "XC2 MID X cap_cmim w=4.73u l=4.73u" $cell] >= 0} "no C2 of 4.73 um in the cell netlist"
     expect {[string first ".param bit90_l1 = 107.933p" $models] >= 0} "no L1 of 107.933 pH in the models"
     expect {[string first ".param bit90_lp = 60p" $models] >= 0} "no Lp of 60 pH in the models"
@@ -374,7 +360,7 @@ check sizes_values_netlist_keeps_earlier_files {
     set folder [views_tree netlist_keeps_earlier [dict replace $committed m3_ng 0]]
     set before [routes_file $folder]
     foreach path {build/cells/bit90.spice build/models/bit90.spice} {
-        write_file [file join $folder $path] "* earlier $path\n"
+        ::gieps::netlist::write_text [file join $folder $path] "* earlier $path\n"
         dict set before $path "* earlier $path\n"
     }
     expect_refused [netlist_run $folder] "gieps netlist" "m3_ng = 0 must be at least 1"
@@ -412,7 +398,7 @@ check sizes_values_layout_missing_key {
     set folder [views_tree layout_missing_key [dict remove $committed rb_l_um]]
     set before [dict create]
     foreach path {build/gds/bit90.gds build/layout/bit90.wires} {
-        write_file [file join $folder $path] "earlier $path\n"
+        ::gieps::netlist::write_text [file join $folder $path] "earlier $path\n"
         dict set before $path "earlier $path\n"
     }
     expect_refused [layout_run $folder] layout/bit90.tcl "rb_l_um is missing"
