@@ -78,5 +78,5 @@ study:
 RUN ?= build/signoff/bit90
 .PHONY: plots
 plots:
-	tclsh doc/plots/bit90_data.tcl $(RUN) build/plots
+	tclsh doc/plots/bit90_data.tcl "$(RUN)" build/plots
 	gnuplot -e "data='build/plots'" doc/plots/bit90.gp

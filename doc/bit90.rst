@@ -242,9 +242,9 @@ An off switch whose gate sits at its dc level starts to conduct once a terminal 
 .. |bit90.c2_mim_w_um| replace:: 4.73
 .. |bit90.c3_mims| replace:: 1
 .. |bit90.c3_mim_ff| replace:: 36.89
-.. |bit90.c3_mim_w_um| replace:: 4.905
+.. |bit90.c3_mim_w_um| replace:: 4.91
 .. |bit90.rb_w_um| replace:: 0.5
-.. |bit90.rb_l_um| replace:: 19.415
+.. |bit90.rb_l_um| replace:: 19.42
 .. |bit90.mn_w_um| replace:: 0.3
 .. |bit90.mp_w_um| replace:: 0.5
 .. |bit90.mn_l_um| replace:: 0.13

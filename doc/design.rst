@@ -65,11 +65,11 @@ Sizing
    * - C3
      - one cap_cmim from X to VSS, or two in series of twice the value when one would fall under Magic's 2 um side; with ``c3_form switch`` no MIM, and M3's width is solved in place of C3
    * - switches
-     - sg13_lv_nmos in fingers of ``finger_um``, folded into an odd number of rows (``mN_rows``)
+     - sg13_lv_nmos in fingers of ``finger_um``, folded into an odd number of rows (``mN_rows``), at most the rows that the layout draws (one for M1 and M2, three for M3)
    * - gate feeds
      - rppd of 10 kohm at 0.5 um width, bar 0, its length from the measured sheet and end resistance
 
-The MIMs are square, with sides on the 5 nm grid from 1.5 fF/um² and 0.04 fF/um of perimeter. The sizer stops when no MIM or pair can be drawn, when the refinement drives an element to zero, and when the on width of either state times the gate leakage per um (measured at ff, 125 C and 1.32 V) exceeds the leakage row. ``c3_form switch`` is built and tested, but the study did not choose it, because the extracted capacitance at X follows M3's width and the extraction pass then needs more than three passes.
+The MIMs are square, with sides from 1.5 fF/um² and 0.04 fF/um of perimeter. Every side, width and length is written on the 10 nm grid on which the kit's generators draw, so the schematic holds what the layout draws. The sizer stops when no MIM or pair can be drawn, when the refinement drives an element to zero, and when the on width of either state times the gate leakage per um (measured at ff, 125 C and 1.32 V) exceeds the leakage row. ``c3_form switch`` is built and tested, but the study did not choose it, because the extracted capacitance at X follows M3's width and the extraction pass then needs more than three passes.
 
 The sizes file also holds the closed-form values (``closed_*``), the refinement's step count and the lossy model's figures at each corner (``model_*``), which are figures only and judge nothing.
 
@@ -597,12 +597,12 @@ rtps3 interface
 
 rtps3 is not built yet. Its rms error depends on the phase of the hybrid coupler's leakage into the isolated port, not only on its magnitude, so the datasheet will state a bound on \|S41\| at each frequency with its phase measured against the coupler's own S21 S31 at that frequency, either as a bound for any phase or as a phase window for each band point. The rtps3 sp bench gives the coupler model perfect isolation and adds the leak vector in its post over that window in fixed steps, so that one run per state covers the sweep, and it reports the worst rms error with its leak phase.
 
-.. |bit90.model_tt_phase_min_deg| replace:: 91.20
-.. |bit90.model_tt_phase_max_deg| replace:: 91.97
-.. |bit90.model_ss_hot_phase_min_deg| replace:: 86.40
-.. |bit90.model_ss_hot_phase_max_deg| replace:: 88.11
-.. |bit90.model_ff_cold_phase_min_deg| replace:: 91.11
-.. |bit90.model_ff_cold_phase_max_deg| replace:: 93.89
+.. |bit90.model_tt_phase_min_deg| replace:: 91.16
+.. |bit90.model_tt_phase_max_deg| replace:: 91.92
+.. |bit90.model_ss_hot_phase_min_deg| replace:: 86.34
+.. |bit90.model_ss_hot_phase_max_deg| replace:: 88.06
+.. |bit90.model_ff_cold_phase_min_deg| replace:: 91.08
+.. |bit90.model_ff_cold_phase_max_deg| replace:: 93.83
 .. |bit90.refine_steps| replace:: 5
 .. |bit90.m1_w_um| replace:: 40
 .. |bit90.m1_ng| replace:: 20
@@ -622,5 +622,5 @@ rtps3 is not built yet. Its rms error depends on the phase of the hybrid coupler
 .. |bit90.l2_ph| replace:: 58.55
 .. |bit90.c2_mim_w_um| replace:: 4.73
 .. |bit90.c2_mim_ff| replace:: 34.29
-.. |bit90.c3_mim_w_um| replace:: 4.905
+.. |bit90.c3_mim_w_um| replace:: 4.91
 .. |bit90.c3_mim_ff| replace:: 36.89

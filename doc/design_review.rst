@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the findings R1 to R11 below are that review's, with R12 found afterwards when cells were first drawn with Magic's generators. The rows S1 to S4 are the cases of a second review of the plan, which read the plan and the specification without simulating, and C1 onwards are the findings of the review of the changed plan that answered S1 to S4. The last column names the test or run of this project that covers each finding, or says plainly that nothing covers it yet.
+The plan was reviewed before any design work, and the findings R1 to R11 below are that review's, with R12 found afterwards when cells were first drawn with Magic's generators. The rows S1 to S4 are the cases of a second review of the plan, which read the plan and the specification without simulating, C1 onwards are the findings of the review of the changed plan that answered S1 to S4, and the later sections hold the reviews of each change to the plan since. The last column names the test or run of this project that covers each finding, or says plainly that nothing covers it yet.
 
 Tests named here are cases of ``tclsh tests/all.tcl``, found in ``tests/cases/``. Sign-off items are those of ``signoff run signoff/bit90.toml``.
 
@@ -305,7 +305,73 @@ A second draw was made on the committed sizes by the review that tried the tools
 
 The run again gives the survivor 86.15 to 93.70 deg, at most 4.00 dB and at least 12.79 dB over the three corners, slightly under the issue's figures. A seed given to the Monte Carlo option changes nothing, and no single coil value gives the issue's higher insertion loss together with its higher return loss, so the difference is not explained. The Monte Carlo row passed (89.45 to 91.34 deg over its 40 samples), and leakage and P1dB stay within 0.04 dB and 0.01 nA of the unperturbed point.
 
-The port coils sit in series at IN and OUT in both states, so a change of them turns the phase of both states nearly alike. At 0.9 times the relative phase rises by 0.03 to 0.65 deg, which moves the tightest row, phase_min at ss_hot, away from its bound (its margin grows from 1.60 to 2.15 deg), and return loss at ss_hot falls by 0.47 dB, still 2.79 dB inside. The coils are testbench elements only, so the cell, its layout and its extraction are those of the committed sizes, and DRC, LVS and extraction cannot see the change. On the lossy model every row holds from about 36 to 78 pH of port coil, and breaks at phase_max at ff_cold below that range and at phase_min at ss_hot above it.
+The port coils sit in series at IN and OUT in both states, so a change of them turns the phase of both states nearly alike. At 0.9 times the relative phase rises by 0.03 to 0.65 deg, which moves the tightest row, phase_min at ss_hot, away from its bound (its margin grows from 1.60 to 2.15 deg), and return loss at ss_hot falls by 0.47 dB, still 2.79 dB inside. The coils are testbench elements only, so the cell, its layout and its extraction are those of the committed sizes, and DRC, LVS and extraction cannot see the change. On the lossy model every row holds from 35 to 77 pH of port coil, in whole picohenries,, and breaks at phase_max at ff_cold below that range and at phase_min at ss_hot above it.
+
+A third draw of ten perturbations of the committed sizes was made with the seed 20261222, each built with ``make views`` and judged by ``signoff run signoff/bit90.toml --only drc,lvs,pex,spec``. Seven were caught and three survived. The rows below are the ones that the record of that draw names, with its figures. Two more sizes were found beside it, which the rule table accepted and the layout could not draw as given. Both are now refused before anything is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - perturbation
+     - outcome at the draw
+     - covered by
+   * - inverter nmos from 0.3 to 0.22 um
+     - caught by DRC alone (M1.b, 0.15 um where 0.18 um is needed), every sp row as before
+     - The rule table's bound on ``mn_w_um`` (and every other drawn key) is what the layout draws clean (``sizes_values_just_outside``, ``sizes_values_just_inside``), from runs of DRC and LVS at each edge (``doc/design.rst``, Layout range).
+   * - inverter pmos from 0.5 to 0.375 um, beside the draw
+     - LVS fails, because the netlist says 0.375 um and the generator draws 0.38 um
+     - Every width, length and side is held to the generators' 10 nm grid by the rule table, and the sizer writes it there (``sizes_values_off_grid``, ``sizes_on_generator_grid``). ``layout_committed_sizes_drawn_exactly`` holds the committed sizes to the w and l that Magic extracts from the drawn layout, with no tolerance, and ``layout_drawn_comparison_edges`` shows that comparison failing 10 nm either way.
+   * - port coils from 60 to 45 pH, drawn twice
+     - survived, 86.85 to 94.59 deg, at most 4.06 dB, at least 12.04 dB at the worst corners, Monte Carlo 40 of 40
+     - ``survivors_port_coils_45``, a listed miss
+   * - M2 from 8 to 11 fingers
+     - survived, 86.17 to 95.41 deg, at most 4.51 dB, at least 12.05 dB, Monte Carlo 40 of 40
+     - ``survivors_m2_eleven_fingers``, a listed miss
+   * - k from 0.1 to 0.135
+     - caught, phase_min 0.29 deg under its row at ss_hot, with repeat extractions spreading 0.16 deg
+     - the sign-off's phase_min row
+
+Both survivors were run again on the committed sizes of this change, each in a copy of the tree with ``make views`` and ``signoff run signoff/bit90.toml --only drc,lvs,pex,spec``. The coils at 45 pH gave 86.85 to 94.60 deg, at most 4.06 dB and at least 12.05 dB, and M2 at 11 fingers gave 86.03 to 95.30 deg, at most 4.48 dB and at least 11.99 dB, each with 40 of 40 Monte Carlo samples inside the window. Both passed DRC, LVS and extraction.
+
+The coils at 45 pH raise the phase of both states nearly alike, as at 54 pH, and the wider M2 adds off capacitance beside C2's MIM in the reference state and on resistance in series with L2 in the selected one. Neither moves a row of the specification past its limit, so neither can be caught without weakening the design, and both stay listed.
+
+Review of the field-solve check and the study score
+---------------------------------------------------
+
+The plan for the field-solve check and the design study's score was reviewed by a reader who had the requirements, the changed plan and the repair issue, and worked each case by reading against the plan and this project's runs. Nothing was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - high
+     - A field-solve check of the loop from X to VSS as one total within 15 % passes when the X pin inductance is halved or moved to another pin, each worth several degrees at ss_hot against 1.70 deg of margin.
+     - Each pin path is cut and solved on its own, and each pin inductance must agree within 15 % and within 0.6 pH.
+     - Not built yet. The pin inductances and the field-solve check belong to the work on bit90's wiring inductance from the drawn geometry, and their use in the bench to bit90's closure with that inductance.
+   * - G2
+     - high
+     - A study score over the three corners of the specification misses the crossings, which set both phase edges of the committed point (85.27 deg at ss_hot_rc_bcs, 95.04 deg at ff_cold_rc_wcs).
+     - The score takes the worst of all seven corners, and search figures are quoted as sampled.
+     - In part. The committed point was chosen by the crossing study (``study/crossings.txt``, seven points at all seven corners), and meets every row at each (``doc/corners.rst``). The score of ``study/bit90.tcl`` still takes three corners by default. The score over seven corners belongs to bit90's closure with its wiring inductance.
+   * - G3
+     - medium
+     - The extraction pass stops on one sensitivity for every route inductance (0.4 deg per pH, taken at MID), so at X and VSS, worth about 1.5 deg per pH at ss_hot, a pass that moves the route by 0.43 pH stops as converged.
+     - Each net's own sensitivity in the stop rule, and a case that holds the committed route inductances to the bench's within it.
+     - Not built yet. It belongs to the repair of the documents' figures.
+   * - G4
+     - low
+     - C3 was 4.905 um in the sizes and 4.91 um as drawn and LVS passed, while 0.375 against 0.38 um failed.
+     - The sizer writes every side and width on the generators' grid, and a case compares the sizes with the extracted w and l exactly.
+     - ``sizes_on_generator_grid``, ``sizes_values_off_grid``, ``layout_committed_sizes_drawn_exactly`` and ``layout_drawn_comparison_edges``. The committed C3 is now |bit90.c3_mim_w_um| um and the gate resistors |bit90.rb_l_um| um long, as drawn.
 
 .. |rtps3.total_deg| replace:: 85.799
 .. |rtps3.b0_mim_w_um| replace:: 2.09
+.. |bit90.c3_mim_w_um| replace:: 4.91
+.. |bit90.rb_l_um| replace:: 19.42

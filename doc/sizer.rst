@@ -219,7 +219,7 @@ rtps3 design mode
 
 Each bit i (B0 the smallest) is a cap_cmim of r 2^i C_V1-min in series with a grounded sg13_lv_nmos. The node between them must hold MIM / (r - 1) with the switch off, so that the pair gives C_V1-min 2^i. The switch provides that node capacitance less the node wiring allowance, at the tt figures of coff plus cj per um. C_Fix is a cap_cmim of C_Fix less the load wiring allowance. A MIM whose side would be under the 2 um that Magic's generator draws is drawn as two MIMs of twice the value in series.
 
-For each total, the figure of merit is the worst rms error over nine combinations, the three switch corners of ``design/kit.tcl`` (tt, ss_hot, ff_cold) with the MIMs' area capacitance at 0.9, 1.0 and 1.1 of nominal, which is the spread of the kit's cap_bcs and cap_wcs sections (the perimeter part does not move with them). The load in this figure is not the ideal one of the equations. It holds the coil's series resistance w0 L_T / Q, each switch's on resistance (ron / W, in parallel with its node capacitance) when the bit is connected, its off node capacitance at that corner ((coff + cj) W plus the wiring) when it is not, and the wiring allowances, which do not move with the MIM spread. The search first evaluates ``scan_points`` totals evenly over its range and then runs ``refine_steps`` golden-section steps between the neighbours of the best one, so it evaluates at most scan_points + refine_steps + 3 totals. The chosen elements are then drawn on the grid (5 nm MIM sides, 10 nm finger widths), and the nine figures are given for the drawn devices.
+For each total, the figure of merit is the worst rms error over nine combinations, the three switch corners of ``design/kit.tcl`` (tt, ss_hot, ff_cold) with the MIMs' area capacitance at 0.9, 1.0 and 1.1 of nominal, which is the spread of the kit's cap_bcs and cap_wcs sections (the perimeter part does not move with them). The load in this figure is not the ideal one of the equations. It holds the coil's series resistance w0 L_T / Q, each switch's on resistance (ron / W, in parallel with its node capacitance) when the bit is connected, its off node capacitance at that corner ((coff + cj) W plus the wiring) when it is not, and the wiring allowances, which do not move with the MIM spread. The search first evaluates ``scan_points`` totals evenly over its range and then runs ``refine_steps`` golden-section steps between the neighbours of the best one, so it evaluates at most scan_points + refine_steps + 3 totals. The chosen elements are then drawn on the 10 nm grid of the kit's generators (MIM sides, finger widths and resistor lengths), and the nine figures are given for the drawn devices.
 
 The sizer stops, naming the quantity and its value, when C_V1-min or C_Fix is not positive over the whole search range, when B0's MIM is under 3 fF (a floor kept with margin over the smallest MIM that the kit's rules allow, about 2.1 fF), when a node's capacitance MIM / (r - 1) is not above its wiring allowance, when even two MIMs in series would need a side under 2 um, when a finger would be under 0.3 um, and when every switch of both loads on (B = 111) times the gate leakage per um of ``design/kit.tcl`` exceeds the leakage row. Every input of ``design/rtps3.tcl`` is checked as for bit90, and a failure writes nothing.
 
@@ -248,7 +248,7 @@ Chosen point
      - |rtps3.rms_ff_cold_m100_deg|
      - |rtps3.rms_ff_cold_m110_deg|
 
-The worst is |rtps3.rms_worst_deg| deg, at |rtps3.rms_worst_at| (ss_hot with the MIMs at 1.1). On the undrawn elements of the search the minimax lies where ss_hot and ff_cold at 1.1 cross, and drawing the elements on the grid moves the two apart. The ideal equations at the same total give |rtps3.rms_ideal_deg| deg.
+The worst is |rtps3.rms_worst_deg| deg, at |rtps3.rms_worst_at| (ff_cold with the MIMs at 1.1). On the undrawn elements of the search the minimax lies where ss_hot and ff_cold at 1.1 cross, and drawing the elements on the grid moves the two apart. The ideal equations at the same total give |rtps3.rms_ideal_deg| deg.
 
 .. list-table:: Devices of the chosen point
    :header-rows: 1
@@ -320,17 +320,17 @@ The figures of the lossy load are checked against ngspice runs of the same load,
 .. |rtps3.search_points| replace:: 127
 .. |rtps3.cv1_min_ff| replace:: 1.147
 .. |rtps3.cfix_ff| replace:: 17.83
-.. |rtps3.rms_tt_m090_deg| replace:: 3.250
-.. |rtps3.rms_tt_m100_deg| replace:: 4.088
-.. |rtps3.rms_tt_m110_deg| replace:: 5.111
-.. |rtps3.rms_ss_hot_m090_deg| replace:: 4.081
-.. |rtps3.rms_ss_hot_m100_deg| replace:: 4.229
-.. |rtps3.rms_ss_hot_m110_deg| replace:: 5.501
-.. |rtps3.rms_ff_cold_m090_deg| replace:: 4.059
-.. |rtps3.rms_ff_cold_m100_deg| replace:: 4.711
-.. |rtps3.rms_ff_cold_m110_deg| replace:: 5.476
-.. |rtps3.rms_worst_deg| replace:: 5.501
-.. |rtps3.rms_worst_at| replace:: ss_hot_m110
+.. |rtps3.rms_tt_m090_deg| replace:: 3.359
+.. |rtps3.rms_tt_m100_deg| replace:: 4.158
+.. |rtps3.rms_tt_m110_deg| replace:: 5.085
+.. |rtps3.rms_ss_hot_m090_deg| replace:: 3.977
+.. |rtps3.rms_ss_hot_m100_deg| replace:: 4.137
+.. |rtps3.rms_ss_hot_m110_deg| replace:: 5.371
+.. |rtps3.rms_ff_cold_m090_deg| replace:: 4.206
+.. |rtps3.rms_ff_cold_m100_deg| replace:: 4.813
+.. |rtps3.rms_ff_cold_m110_deg| replace:: 5.483
+.. |rtps3.rms_worst_deg| replace:: 5.483
+.. |rtps3.rms_worst_at| replace:: ff_cold_m110
 .. |rtps3.rms_ideal_deg| replace:: 5.525
 .. |rtps3.b0_mim_ff| replace:: 3.443
 .. |rtps3.b0_mim_w_um| replace:: 2.09
@@ -340,10 +340,10 @@ The figures of the lossy load are checked against ngspice runs of the same load,
 .. |rtps3.b1_mim_w_um| replace:: 2.09
 .. |rtps3.b1_ng| replace:: 3
 .. |rtps3.b1_wf_um| replace:: 1.69
-.. |rtps3.b2_mim_ff| replace:: 13.75
-.. |rtps3.b2_mim_w_um| replace:: 2.975
+.. |rtps3.b2_mim_ff| replace:: 13.80
+.. |rtps3.b2_mim_w_um| replace:: 2.98
 .. |rtps3.b2_ng| replace:: 7
 .. |rtps3.b2_wf_um| replace:: 1.75
-.. |rtps3.cfix_mim_ff| replace:: 13.84
-.. |rtps3.cfix_mim_w_um| replace:: 2.985
+.. |rtps3.cfix_mim_ff| replace:: 13.80
+.. |rtps3.cfix_mim_w_um| replace:: 2.98
 .. |rtps3.leakage_na| replace:: 15.26

@@ -14,10 +14,13 @@ namespace eval ::gieps::bit90 {
         lw_in_ph lw_out_ph lw_mid_ph lw_x_ph lw_vss_ph
         r_in_ohm r_out_ohm r_mid_ohm r_x_ohm r_vss_ohm
     }
+
+    # every key of design/bit90.tcl
+    variable keys [list block kit f0_ghz phase_deg z0_ohm k q lp_ph w1_um w2_um w3_um finger_um c3_form \
+        l_um mn_w_um mp_w_um rb_kohm rb_w_um node_pass {*}$annotated]
 }
 
 proc ::gieps::bit90::size {design kit limits} {
-    namespace upvar ::gieps pi pi
     set in ::gieps::inputs::number
 
     # requirement
@@ -44,8 +47,9 @@ proc ::gieps::bit90::size {design kit limits} {
     }
 
     # device figures
-    set coff [$in $kit coff_ff_per_um above 0]
-    set cj [$in $kit cj_ff_per_um above 0]
+    foreach name {coff_ff_per_um cj_ff_per_um} {
+        $in $kit $name above 0
+    }
     set leak [$in $kit gate_leak_na_per_um above 0]
     foreach name {mim_ff_per_um2 rppd_ohm_sq} {
         $in $kit $name above 0
@@ -54,50 +58,39 @@ proc ::gieps::bit90::size {design kit limits} {
         $in $kit $name min 0
     }
 
-    # closed-form elements
-    set w0 [expr {2.0 * $pi * $f0}]
-    set phi [expr {$phase * $pi / 180.0}]
-    set c1 [expr {$coff * $w1 * 1e-15}]
-    set form [::gieps::bridged_t::closed_form $w0 $z0 $c1 $k $phi]
-
     # switches
     lassign [::gieps::mapping::fingers M1 $w1 $finger] m1_ng m1_wf m1_w
     lassign [::gieps::mapping::fingers M2 $w2 $finger] m2_ng m2_wf m2_w
     lassign [::gieps::mapping::fingers M3 $w3 $finger] m3_ng m3_wf m3_w
     foreach name {m1 m2 m3} {
-        set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length]
+        set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length \
+            [::gieps::sizes::bound bit90 ${name}_rows max]]
     }
 
     # gate leakage of the switches that are on in either state
     leakage $m1_w $m2_w $m3_w $leak $limits
 
-    # joint refinement from the closed form, the MIMs less what the model already holds
-    # With c3_form switch there is no C3 MIM, and M3's width is solved in place of C3.
+    # joint refinement from the closed form
     set form3 [::gieps::inputs::word $design c3_form]
     if {$form3 ni {mim switch}} {
         error "c3_form = $form3 is neither mim nor switch"
     }
     set widths [dict create m1_w_um $m1_w m2_w_um $m2_w m3_w_um $m3_w]
-    set model [model $design $kit "" $widths $annotated]
-    dict set model l1 [dict get $form l1]
-    dict set model l2 [dict get $form l2]
-    set coff_ff [expr {$coff * 1e-15}]
-    set cj_ff [expr {$cj * 1e-15}]
-    dict set model c2 [expr {max(0.1 * [dict get $form c2], [dict get $form c2] - ($coff_ff + $cj_ff) * $m2_w \
-        - [dict get $model c_mid])}]
-    set held [expr {2.0 * $cj_ff * $m2_w + [dict get $model c_mid] + [dict get $model c_x]}]
-    if {$form3 eq "mim"} {
-        dict set model c3 [expr {max(0.1 * [dict get $form c3], [dict get $form c3] - $held - ($coff_ff + $cj_ff) * $m3_w)}]
-        set refined [::gieps::refine::solve $model $phi]
-    } else {
-        dict set model c3 0.0
-        dict set model w3 [expr {max(0.1 * $m3_w, ([dict get $form c3] - $held) / ($coff_ff + $cj_ff))}]
-        set refined [::gieps::refine::solve $model $phi 20 1e-9 {l1 c2 w3 l2}]
+    if {[catch {refined $design $kit $widths $annotated $form3} point options]} {
+        if {![string match "the refinement *" $point]} {
+            return -options $options $point
+        }
+        error "$point at k = [dict get $design k] and phase_deg = [dict get $design phase_deg][nearest $design $kit $widths $annotated $form3]"
+    }
+    lassign $point form refined
+    set c1 [dict get $form c1]
+    if {$form3 eq "switch"} {
         set w3 [dict get $refined w3]
         lassign [::gieps::mapping::fingers M3 $w3 $finger] m3_ng m3_wf m3_w
         dict set widths m3_w_um $m3_w
         foreach name {m1 m2 m3} {
-            set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length]
+            set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length \
+            [::gieps::sizes::bound bit90 ${name}_rows max]]
         }
         leakage $m1_w $m2_w $m3_w $leak $limits
     }
@@ -132,7 +125,7 @@ proc ::gieps::bit90::size {design kit limits} {
     # gate feeds
     set rb_l [::gieps::mapping::rppd_length $rb $rb_w $kit]
 
-    return [dict create \
+    set sizes [dict create \
         block bit90 \
         f0_ghz [expr {$f0 / 1e9}] phase_deg $phase z0_ohm $z0 k $k q $q lp_ph $lp \
         c1_ff [expr {$c1 * 1e15}] l1_ph [expr {$l1 * 1e12}] l2_ph [expr {$l2 * 1e12}] \
@@ -148,6 +141,83 @@ proc ::gieps::bit90::size {design kit limits} {
         c3_mim_ff $c3_mim c3_mims $c3_mims c3_mim_w_um $c3_side c3_mim_l_um $c3_side \
         rb_w_um $rb_w rb_l_um $rb_l \
         node_pass $pass {*}$annotated {*}$predicted]
+
+    # what the views would refuse is not written
+    ::gieps::sizes::check $sizes drawn
+    ::gieps::sizes::check $sizes models
+    return $sizes
+}
+
+# The closed form at the design's phase and k, and the joint refinement from it. The MIMs start
+# less what the model already holds. With c3_form switch there is no C3 MIM, and M3's width is
+# solved in place of C3.
+proc ::gieps::bit90::refined {design kit widths annotated form3} {
+    namespace upvar ::gieps pi pi
+    set in ::gieps::inputs::number
+    set w0 [expr {2.0 * $pi * [$in $design f0_ghz above 0] * 1e9}]
+    set phi [expr {[$in $design phase_deg above 0 below 180] * $pi / 180.0}]
+    set coff [$in $kit coff_ff_per_um above 0]
+    set c1 [expr {$coff * [$in $design w1_um above 0] * 1e-15}]
+    set form [::gieps::bridged_t::closed_form $w0 [$in $design z0_ohm above 0] $c1 \
+        [$in $design k min 0 max 0.5] $phi]
+    dict set form c1 $c1
+
+    set model [model $design $kit "" $widths $annotated]
+    dict set model l1 [dict get $form l1]
+    dict set model l2 [dict get $form l2]
+    set coff_ff [expr {$coff * 1e-15}]
+    set cj_ff [expr {[$in $kit cj_ff_per_um above 0] * 1e-15}]
+    set m2_w [dict get $widths m2_w_um]
+    set m3_w [dict get $widths m3_w_um]
+    dict set model c2 [expr {max(0.1 * [dict get $form c2], [dict get $form c2] - ($coff_ff + $cj_ff) * $m2_w \
+        - [dict get $model c_mid])}]
+    set held [expr {2.0 * $cj_ff * $m2_w + [dict get $model c_mid] + [dict get $model c_x]}]
+    if {$form3 eq "mim"} {
+        dict set model c3 [expr {max(0.1 * [dict get $form c3], [dict get $form c3] - $held - ($coff_ff + $cj_ff) * $m3_w)}]
+        return [list $form [::gieps::refine::solve $model $phi]]
+    }
+    dict set model c3 0.0
+    dict set model w3 [expr {max(0.1 * $m3_w, ([dict get $form c3] - $held) / ($coff_ff + $cj_ff))}]
+    return [list $form [::gieps::refine::solve $model $phi 20 1e-9 {l1 c2 w3 l2}]]
+}
+
+# Where the refinement fails, k and then phase_deg are moved alone toward 0 and 90 deg, in at
+# most six halvings each, and the value nearest the given one that converges is named, rounded to
+# three digits toward the reference and tried again as printed.
+proc ::gieps::bit90::nearest {design kit widths annotated form3} {
+    set found {}
+    foreach {name reference} {k 0.0 phase_deg 90.0} {
+        set given [dict get $design $name]
+        if {$given == $reference} {
+            continue
+        }
+        if {[catch {refined [dict replace $design $name $reference] $kit $widths $annotated $form3}]} {
+            continue
+        }
+        set good $reference
+        set bad $given
+        for {set halving 0} {$halving < 6} {incr halving} {
+            set middle [expr {($good + $bad) / 2.0}]
+            if {[catch {refined [dict replace $design $name $middle] $kit $widths $annotated $form3}]} {
+                set bad $middle
+            } else {
+                set good $middle
+            }
+        }
+        set shown [format %.6g $good]
+        if {$good != 0} {
+            set step [expr {10.0 ** (floor(log10(abs($good))) - 2)}]
+            set shown [format %.6g [expr {$good > $reference ? floor($good / $step) * $step : ceil($good / $step) * $step}]]
+        }
+        if {![catch {refined [dict replace $design $name $shown] $kit $widths $annotated $form3}]} {
+            lappend found "$name = $shown"
+        }
+    }
+    if {[llength $found] == 0} {
+        return "; neither k = 0 nor phase_deg = 90 converges with the other inputs as given, so the switch\
+            widths or lp_ph must change"
+    }
+    return "; with the other inputs as given, [join $found { or }] converges"
 }
 
 # the refinement's model at one corner, from the design, the kit figures and the drawn widths

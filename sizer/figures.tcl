@@ -3,6 +3,9 @@
 namespace eval ::gieps::figures {
     variable limits [file join $::gieps::root signoff bit90.limits.toml]
 
+    # sweep of the sp deck, which must run the same points (Hz, Hz, count)
+    variable sp_sweep {57e9 64e9 15}
+
     # bisection of the p1db deck, which must run the same bracket (dBm)
     variable p1db_bracket {-5 25}
     variable p1db_steps 6
@@ -87,6 +90,23 @@ proc ::gieps::figures::relative_phase {reference selected} {
     return $result
 }
 
+# A figure is taken over the whole band, so every point of the sweep must be in the file, in order.
+proc ::gieps::figures::whole_sweep {path rows} {
+    variable sp_sweep
+    lassign $sp_sweep from to count
+    for {set index 0} {$index < $count} {incr index} {
+        set frequency [expr {$from + ($to - $from) * $index / ($count - 1.0)}]
+        set row [lindex $rows $index]
+        if {[llength $row] == 0 || abs([lindex $row 0] - $frequency) > 1e-6 * $frequency} {
+            error [format "%s lacks the point at %g GHz of the sweep of %d points from %g to %g GHz (it holds %d points)" \
+                $path [expr {$frequency / 1e9}] $count [expr {$from / 1e9}] [expr {$to / 1e9}] [llength $rows]]
+        }
+    }
+    if {[llength $rows] > $count} {
+        error [format "%s holds %d points, more than the %d of the sweep" $path [llength $rows] $count]
+    }
+}
+
 # bit90: states D = 0 (reference) and D = 1 (selected), each with S21, S11, S22
 proc ::gieps::figures::sp {folder} {
     variable limits
@@ -95,7 +115,10 @@ proc ::gieps::figures::sp {folder} {
 
     set states {}
     foreach state {0 1} {
-        lappend states [read_data [file join $folder sp_d$state.txt] 3]
+        set path [file join $folder sp_d$state.txt]
+        set rows [read_data $path 3]
+        whole_sweep $path $rows
+        lappend states $rows
     }
     lassign $states reference selected
     if {[llength $reference] != [llength $selected]} {
@@ -181,8 +204,11 @@ proc ::gieps::figures::compression_point {state points} {
     if {[llength $small] != 1} {
         error "state $state has [llength $small] small-signal points, expected 1"
     }
-    if {[llength $steps] == 0 || [llength $steps] > $p1db_steps} {
-        error "state $state has [llength $steps] bisection steps, expected 1 to $p1db_steps"
+    if {[llength $steps] < $p1db_steps} {
+        error "state $state has [llength $steps] of its $p1db_steps bisection steps, and step [expr {[llength $steps] + 1}] is missing"
+    }
+    if {[llength $steps] > $p1db_steps} {
+        error "state $state has [llength $steps] bisection steps, more than the $p1db_steps of the search"
     }
     lassign [lindex $small 0] - small_power small_gain
     if {$small_power >= $low} {

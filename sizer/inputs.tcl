@@ -2,15 +2,10 @@
 
 namespace eval ::gieps::inputs {}
 
-# A file holds only "set name value" lines and comments. It is read in a safe
-# interpreter, so a file can neither run commands nor reach the caller.
+# A file holds only "set name value" lines and comments. Its text is parsed here and never
+# evaluated, so a file can neither run commands nor reach the caller.
 proc ::gieps::inputs::read {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [text $path]
 
     set values [dict create]
     set number 0
@@ -35,15 +30,56 @@ proc ::gieps::inputs::read {path} {
     return $values
 }
 
+# a block's requirement file, every key one that the block reads and the block the one sized
+proc ::gieps::inputs::requirement {path block keys} {
+    set design [read $path]
+    dict for {name value} $design {
+        if {$name ni $keys} {
+            error "$path: $name is not a key of the $block requirement"
+        }
+    }
+    set named [word $design block]
+    if {$named ne $block} {
+        error "$path: block = $named, where $block is sized"
+    }
+    return $design
+}
+
+proc ::gieps::inputs::text {path} {
+    if {[file isdirectory $path]} {
+        error "cannot read $path, which is a folder"
+    }
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# Every file and option takes numbers in the one decimal form that Tcl and SPICE read alike.
+# Hex, octal and padded forms are refused, as Tcl takes 010 as 8 where SPICE takes it as 10.
+proc ::gieps::inputs::numeral {value} {
+    return [regexp {^[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
+}
+
+# a numeral, and an error naming the quantity where it is not one or leaves the floating-point range
+proc ::gieps::inputs::decimal {name value} {
+    if {![numeral $value]} {
+        error "$name is not a number: $value"
+    }
+    if {!(abs(double($value)) < Inf)} {
+        error "$name = $value is beyond the floating-point range"
+    }
+    return $value
+}
+
 proc ::gieps::inputs::number {values name args} {
     if {![dict exists $values $name]} {
         error "$name is missing"
     }
-    set value [dict get $values $name]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
-        error "$name is not a number: $value"
-    }
+    set value [decimal $name [dict get $values $name]]
     foreach {bound limit} $args {
         switch -- $bound {
             above { set bad [expr {$value <= $limit}]; set words "must be above $limit" }
@@ -80,8 +116,11 @@ proc ::gieps::inputs::kit {name} {
     if {$name ni $known} {
         error "kit = $name is not supported (known: [join $known {, }])"
     }
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) $name]]} {
-        error "kit = $name is not installed under PDK_ROOT"
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so kit = $name cannot be found"
+    }
+    if {![file isdirectory [file join $::env(PDK_ROOT) $name]]} {
+        error "kit = $name is not installed under PDK_ROOT ($::env(PDK_ROOT))"
     }
     return $name
 }
@@ -97,12 +136,7 @@ proc ::gieps::inputs::design_kit {design kit} {
 
 # the bounds of one [[spec]] row of a limits file, as a dict with min and/or max
 proc ::gieps::inputs::limit {path row} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [split [text $path] \n]
 
     set rows [dict create]
     set current ""

@@ -2,14 +2,20 @@
 
 namespace eval ::gieps::mapping {}
 
-# finger count and width for a total width, each finger on the 10 nm grid
+# The kit's Magic generators round every width, length and side to 10 nm, so the sizes are
+# written on that grid and the schematic holds what the layout draws.
+proc ::gieps::mapping::on_grid {value} {
+    return [expr {round($value * 100.0) / 100.0}]
+}
+
+# finger count and width for a total width
 proc ::gieps::mapping::fingers {name total finger} {
     set count [expr {max(1, int(ceil(double($total) / $finger - 1e-9)))}]
-    set width [expr {round(double($total) / $count * 100.0) / 100.0}]
+    set width [on_grid [expr {double($total) / $count}]]
     if {$width < 0.3} {
         error "$name finger = $width um is under 0.3 um"
     }
-    return [list $count $width [expr {round($count * $width * 100.0) / 100.0}]]
+    return [list $count $width [on_grid [expr {$count * $width}]]]
 }
 
 # side of a square cap_cmim for a capacitance, off the grid
@@ -22,10 +28,9 @@ proc ::gieps::mapping::mim_exact_side {name capacitance kit} {
     return [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $capacitance)) / (2.0 * $area)}]
 }
 
-# side of a square cap_cmim for a capacitance, on the 5 nm grid
+# side of a square cap_cmim for a capacitance, on the grid
 proc ::gieps::mapping::mim_side {name capacitance kit} {
-    set side [mim_exact_side $name $capacitance $kit]
-    set side [expr {round($side * 200.0) / 200.0}]
+    set side [on_grid [mim_exact_side $name $capacitance $kit]]
     if {$side < 2.0} {
         error [format "%s MIM = %.3f fF needs a side of %.3f um, under the generator's 2 um" $name $capacitance $side]
     }
@@ -39,7 +44,7 @@ proc ::gieps::mapping::mim_value {side kit} {
     return [expr {[dict get $kit mim_ff_per_um2] * $side * $side + [dict get $kit mim_ff_per_um] * 4.0 * $side}]
 }
 
-# rppd length for a resistance at a width, bar 0, on the 5 nm grid
+# rppd length for a resistance at a width, bar 0, on the grid
 proc ::gieps::mapping::rppd_length {ohms width kit} {
     set sheet [dict get $kit rppd_ohm_sq]
     set ends [dict get $kit rppd_end_ohm]
@@ -47,18 +52,21 @@ proc ::gieps::mapping::rppd_length {ohms width kit} {
     if {$length < 0.5} {
         error [format "gate resistor of %.0f ohm needs l = %.3f um, under 0.5 um" $ohms $length]
     }
-    return [expr {round($length * 200.0) / 200.0}]
+    return [on_grid $length]
 }
 
-# Fold a switch into the odd number of rows whose row width comes nearest the widest row, by
-# ratio and fewer rows first. Odd only, so that the top bus always takes the even stripes and the
-# bottom bus the odd ones.
-proc ::gieps::mapping::fold {count pitch widest} {
+# Fold a switch into the odd number of rows, up to most, whose row width comes nearest the widest
+# row, by ratio and fewer rows first. Odd only, so that the top bus always takes the even stripes
+# and the bottom bus the odd ones.
+proc ::gieps::mapping::fold {count pitch widest {most ""}} {
     if {![string is integer -strict $count] || $count < 1} {
         error "a switch of $count fingers cannot be folded"
     }
+    if {$most eq ""} {
+        set most $count
+    }
     set best 0
-    for {set rows 1} {$rows <= $count} {incr rows 2} {
+    for {set rows 1} {$rows <= min($count, $most)} {incr rows 2} {
         if {$count % $rows != 0} continue
         set miss [expr {abs(log($count / $rows * $pitch / $widest))}]
         if {$best == 0 || $miss < $best_miss - 1e-9} {
@@ -69,13 +77,13 @@ proc ::gieps::mapping::fold {count pitch widest} {
     return $best
 }
 
-# Row count of a switch. The widest row is M3 in three rows, as the layout was first drawn, but
-# never under 12 um, about the room beside the gate resistors, so that a small M3 does not stack
-# the other switches into rows of one or two fingers.
-proc ::gieps::mapping::rows {count m3_count length} {
+# Row count of a switch, at most the rows that the layout draws. The widest row is M3 in three
+# rows, as the layout was first drawn, but never under 12 um, about the room beside the gate
+# resistors, so that a small M3 does not stack the other switches into rows of one or two fingers.
+proc ::gieps::mapping::rows {count m3_count length {most ""}} {
     set pitch [expr {$length + 0.38}]
     set widest [expr {max($m3_count * $pitch / 3.0 + 0.5, 12.0)}]
-    return [fold $count $pitch $widest]
+    return [fold $count $pitch $widest $most]
 }
 
 # MIMs for a capacitance: none under the bound, one down to the generator's 2 um side, else two
@@ -87,12 +95,12 @@ proc ::gieps::mapping::mim_count {name capacitance kit bound} {
     if {$capacitance < $bound} {
         return {0 0}
     }
-    set one [expr {round([mim_exact_side $name $capacitance $kit] * 200.0) / 200.0}]
+    set one [on_grid [mim_exact_side $name $capacitance $kit]]
     if {$one >= 2.0} {
         return [list 1 [mim_side $name $capacitance $kit]]
     }
     set each [expr {2.0 * $capacitance}]
-    set two [expr {round([mim_exact_side $name $each $kit] * 200.0) / 200.0}]
+    set two [on_grid [mim_exact_side $name $each $kit]]
     if {$two < 2.0} {
         error [format "%s MIM = %.3f fF needs two MIMs of %.3f um in series, under the generator's 2 um, and is over the %g fF under which it is left out" \
             $name $capacitance $two $bound]

@@ -13,13 +13,7 @@ proc ::gieps::netlist::format_value {value} {
 }
 
 proc ::gieps::netlist::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::gieps::inputs::text $path]
 }
 
 # write a file only once its whole text is known, so that a failure writes nothing

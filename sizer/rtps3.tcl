@@ -6,6 +6,12 @@ namespace eval ::gieps::rtps3 {
     variable lsb_floor_ff 3.0
     variable corners {tt "" ss_hot _ss_hot ff_cold _ff_cold}
     variable spreads {0.9 1.0 1.1}
+
+    # every key of design/rtps3.tcl
+    variable keys {
+        block kit f0_ghz bits step_deg z0_ohm lt_ph ratio q finger_um l_um rb_kohm rb_w_um
+        total_min_deg total_max_deg scan_points refine_steps load_wiring_ff node_wiring_ff node_pass
+    }
 }
 
 # complex arithmetic on {re im} pairs
@@ -82,7 +88,7 @@ proc ::gieps::rtps3::capacitor {name value kit round} {
     foreach tried {1 2} {
         set count $tried
         set side [::gieps::mapping::mim_exact_side $name [expr {$value * $count}] $kit]
-        if {$side >= 2.0 - 0.0025} {
+        if {$side >= 2.0 - 0.005} {
             break
         }
     }

@@ -574,7 +574,7 @@ proc ::inner::wires_of {rundir deck} {
     variable cell
     set models ""
     foreach line [split [text_of $deck] \n] {
-        if {[regexp "^\\.include\\s+\"?(\\S+/build/models/$cell\\.spice)\"?\\s*\$" $line -> models]} {
+        if {[regexp "^\\.include\\s+\"?(\[^\"\]+/build/models/$cell\\.spice)\"?\\s*\$" $line -> models]} {
             break
         }
     }

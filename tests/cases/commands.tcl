@@ -256,10 +256,51 @@ check command_reflective_backstop {
 }
 
 check command_floating_point_range {
-    gieps_refuses "*leave the floating-point range at --phase-deg 90, --f0-ghz 1e300, --c1-ff 20, --k 0.05, --z0-ohm 50\n*" \
+    gieps_refuses "*--f0-ghz = 1e300 is out of range: w0 leaves the floating-point range\n*" \
         {*}[lreplace $table_1_point 4 4 1e300]
-    gieps_refuses "*leave the floating-point range at --lt-ph 140, --total-deg 78.75, --ratio 3, --bits 3, --f0-ghz 1e300, --z0-ohm 50\n*" \
+    gieps_refuses "*--f0-ghz = 1e300 is out of range: w0 leaves the floating-point range\n*" \
         {*}[lreplace $table_2_point 10 10 1e300]
+    gieps_refuses "*leave the floating-point range at --phase-deg 90, --f0-ghz 1e-300, --c1-ff 20, --k 0.05, --z0-ohm 50\n*" \
+        {*}[lreplace $table_1_point 4 4 1e-300]
+}
+
+# 1e400 is a numeral that Tcl reads as Inf
+check command_beyond_floating_point {
+    gieps_refuses "*--f0-ghz = 1e400 is beyond the floating-point range\n*" {*}[lreplace $table_1_point 4 4 1e400]
+    gieps_refuses "*--lt-ph = 1e400 is beyond the floating-point range\n*" {*}[lreplace $table_2_point 2 2 1e400]
+}
+
+# w0 Z0 overflows with C1 at its documented least value, 0, and the larger input is named
+check command_bridged_t_overflow_names_option {
+    gieps_refuses "*--z0-ohm = 1e300 is out of range: with --f0-ghz 60, w0 Z0 leaves the floating-point range\n*" \
+        bridged-t --phase-deg 90 --f0-ghz 60 --c1-ff 0 --k 0.05 --z0-ohm 1e300
+    gieps_refuses "*--f0-ghz = 1e200 is out of range: with --z0-ohm 1e100, w0 Z0 leaves the floating-point range\n*" \
+        bridged-t --phase-deg 90 --f0-ghz 1e200 --c1-ff 0 --k 0.05 --z0-ohm 1e100
+    gieps_refuses "*--z0-ohm = 1e200 is out of range: with --f0-ghz 1e100, w0 Z0 leaves the floating-point range\n*" \
+        bridged-t --phase-deg 90 --f0-ghz 1e100 --c1-ff 0 --k 0.05 --z0-ohm 1e200
+}
+
+# the ideal phases of a step of 1e308 deg overflow, so the step is held below 180 deg like the total
+check command_reflective_step_bound {
+    gieps_refuses "*--step-deg = 1e308 must be below 180\n*" {*}$table_2_point --step-deg 1e308
+    gieps_refuses "*--step-deg = 180 must be below 180\n*" {*}$table_2_point --step-deg 180
+    set values [gieps_values {*}$table_2_point --step-deg 179.9]
+    expect {[dict get $values rms_deg] < Inf} "rms_deg = [dict get $values rms_deg]"
+}
+
+# no figure that is not finite is printed
+check command_finite_figures {
+    refuses {::gieps::command::finite_figures {--k 0.1} {l1_ph 1.0 c2_ff Inf}} \
+        "the equations give c2_ff = Inf at --k 0.1"
+    refuses {::gieps::command::finite_figures {--k 0.1} {l1_ph -Inf}} "the equations give l1_ph = -Inf at --k 0.1"
+    refuses {::gieps::command::finite_figures {--k 0.1} {l1_ph NaN}} "the equations give l1_ph = NaN at --k 0.1"
+    expect {[::gieps::command::finite_figures {--k 0.1} {l1_ph 1e308}] eq {l1_ph 1e308}} "1e308 was refused"
+}
+
+# one number rule for options, requirement files and sizes files
+check command_hex_refused {
+    gieps_refuses "*--c1-ff is not a number: 0x10\n*" bridged-t --phase-deg 90 --f0-ghz 60 --c1-ff 0x10 --k 0.05
+    gieps_refuses "*--f0-ghz is not a number: 060\n*" bridged-t --phase-deg 90 --f0-ghz 060 --c1-ff 20 --k 0.05
 }
 
 # L_T under 1e6 Z0 / w0, where the phases still reach the total
@@ -332,25 +373,34 @@ foreach spelling {help --help -h} {
 }
 unset spelling
 
-foreach {name arguments} {
-    unknown_command  frobnicate
-    no_command       {}
-    help_with_more   {help size}
-    table_alone      table
-    table_3          {table 3}
-    table_twice      {table 1 2}
-    size_alone       size
-    figures_short    {figures sp}
-    netlist_long     {netlist bit90 bit90}
+# the first line names the argument that is wrong, then the whole usage follows
+foreach {name arguments first} {
+    unknown_command  frobnicate             "gieps: frobnicate is not a command"
+    no_command       {}                     "gieps: no command was given"
+    help_with_more   {help size}            "gieps: help takes no argument, and size was given"
+    help_me          {help me}              "gieps: help takes no argument, and me was given"
+    dash_h_with_more {-h me}                "gieps: -h takes no argument, and me was given"
+    table_alone      table                  "gieps: table needs a table number"
+    table_3          {table 3}              "gieps: table 3 is not a table of the paper's (1 or 2)"
+    table_1_5        {table 1.5}            "gieps: table 1.5 is not a table of the paper's (1 or 2)"
+    table_twice      {table 1 2}            "gieps: table takes a table number only, and 2 is one too many"
+    size_alone       size                   "gieps: size needs a block"
+    figures_short    {figures sp}           "gieps: figures needs a bench (sp or p1db) and its run folder"
+    figures_alone    figures                "gieps: figures needs a bench (sp or p1db) and its run folder"
+    netlist_long     {netlist bit90 bit90}  "gieps: netlist takes a block only, and bit90 is one too many"
+    backannotate_one {backannotate bit90}   "gieps: backannotate needs a block and a sign-off folder"
 } {
-    check command_usage_$name [list apply {{arguments} {
+    check command_usage_$name [list apply {{arguments first} {
         lassign [::commands_cases::streams $::harness::root {*}$arguments] code out err
         expect {$code == 2} "gieps $arguments exited $code"
         expect {$out eq ""} "gieps $arguments wrote to stdout: $out"
-        expect {[string match "usage: gieps *gieps figures sp|p1db DIR*" $err]} "gieps $arguments wrote \"$err\" to stderr"
-    }} $arguments]
+        set lines [split $err \n]
+        expect {[lindex $lines 0] eq $first} "gieps $arguments began with \"[lindex $lines 0]\", not \"$first\""
+        expect {[string match "usage: gieps *gieps figures sp|p1db DIR*" [join [lrange $lines 1 end] \n]]} \
+            "gieps $arguments wrote no usage after its first line: $err"
+    }} $arguments $first]
 }
-unset name arguments
+unset name arguments first
 
 foreach table {1 2} {
     check command_table_${table}_header [list apply {{table} {
@@ -459,7 +509,12 @@ foreach {name arguments pattern} {
     missing_file     {--design --out out}                      "*option --design has no value*"
     design_alone     {--design variant.tcl}                    "*--design needs --out*"
     into_build_sizes {--design variant.tcl --out ROOT/build/sizes} "*is build/sizes, which holds the sizes of design/bit90.tcl*"
-    into_committed   {--design variant.tcl --out ROOT/design/sizes} "*is design/sizes, which holds the sizes of design/bit90.tcl*"
+    into_committed   {--design variant.tcl --out ROOT/design/sizes} "*--out ROOT/design/sizes lies in ROOT/design, whose files change only through make annotate*"
+    unknown_key      {--design unknown_key.tcl --out out}      "*unknown_key.tcl: w4_um is not a key of the bit90 requirement*"
+    other_block      {--design other_block.tcl --out out}      "*other_block.tcl: block = rtps3, where bit90 is sized*"
+    hex_value        {--design hex.tcl --out out}              "*f0_ghz is not a number: 0x3C*"
+    past_range       {--design huge.tcl --out out}             "*f0_ghz = 1e400 is beyond the floating-point range*"
+    design_folder    {--design out_folder --out out}           "*cannot read */command_size_refused/out_folder, which is a folder*"
     unknown_block    {--design variant.tcl --out out}          "*block bit91 is not known*"
 } {
     check command_size_refuses_$name [list apply {{name arguments pattern} {
@@ -467,8 +522,15 @@ foreach {name arguments pattern} {
         ::commands_cases::variant [file join $folder variant.tcl] 92.5
         ::commands_cases::variant [file join $folder bad_phase.tcl] 92,5
         ::gieps::netlist::write_text [file join $folder garbled.tcl] "set phase_deg\n"
+        set text [::gieps::netlist::read_text [file join $folder variant.tcl]]
+        ::gieps::netlist::write_text [file join $folder unknown_key.tcl] "${text}set w4_um 12\n"
+        ::gieps::netlist::write_text [file join $folder other_block.tcl] [string map {"set block bit90" "set block rtps3"} $text]
+        ::gieps::netlist::write_text [file join $folder hex.tcl] [string map {"set f0_ghz 60" "set f0_ghz 0x3C"} $text]
+        ::gieps::netlist::write_text [file join $folder huge.tcl] [string map {"set f0_ghz 60" "set f0_ghz 1e400"} $text]
+        file mkdir [file join $folder out_folder]
         set block [expr {$name eq "unknown_block" ? "bit91" : "bit90"}]
-        set arguments [string map [list ROOT $::harness::root] $arguments]
+        set arguments [lmap word $arguments {string map [list ROOT $::harness::root] $word}]
+        set pattern [string map [list ROOT $::harness::root] $pattern]
         set before [::commands_cases::tree_state {design build/sizes}]
         set files [lsort [glob -nocomplain -tails -directory $folder *]]
 
@@ -482,22 +544,78 @@ foreach {name arguments pattern} {
 }
 unset name arguments pattern
 
+# a variant named bit90.tcl is never replaced by its own sizes
+foreach {name out} {
+    over_variant     V
+    over_variant_up  V/sub/..
+    over_variant_dot V/.
+} {
+    check command_size_refuses_$name [list apply {{out} {
+        set folder [scratch command_size_over_variant]
+        file mkdir [file join $folder V sub]
+        set path [file join $folder V bit90.tcl]
+        ::commands_cases::variant $path 92.5
+        set text [::gieps::netlist::read_text $path]
+        lassign [::commands_cases::streams $folder size bit90 --design V/bit90.tcl --out $out] code output err
+        expect {$code == 1} "size bit90 --design V/bit90.tcl --out $out exited $code: $output"
+        expect {[string match "*--out $out would write bit90.tcl over the requirement $path that is read*" $err]} \
+            "size bit90 --design V/bit90.tcl --out $out said \"$err\""
+        expect {[::gieps::netlist::read_text $path] eq $text} "the variant was changed"
+    }} $out]
+}
+unset name out
+
+# The requirement and design/ are never written by size, however the folder is spelt; run from the
+# repository, with links made in a scratch folder.
+foreach {name arguments pattern} {
+    out_design        {--out design}                             "*--out design would write bit90.tcl over the requirement design/bit90.tcl that is read*"
+    out_design_named  {--design design/bit90.tcl --out design}   "*--out design would write bit90.tcl over the requirement */design/bit90.tcl that is read*"
+    out_design_up     {--out build/../design}                    "*--out build/../design would write bit90.tcl over the requirement design/bit90.tcl that is read*"
+    out_design_sizes  {--out design/sizes}                       "*--out design/sizes lies in */design, whose files change only through make annotate*"
+    out_design_link   {--out LINKS/design}                       "*--out LINKS/design would write bit90.tcl over the requirement design/bit90.tcl that is read*"
+    out_file_link     {--out LINKS/file}                         "*--out LINKS/file would write bit90.tcl over the requirement design/bit90.tcl that is read*"
+    out_kit_link      {--design LINKS/variant.tcl --out LINKS/kit}  "*--out LINKS/kit lies in */design, whose files change only through make annotate*"
+} {
+    check command_size_refuses_$name [list apply {{arguments pattern} {
+        set links [scratch command_size_links]
+        file link -symbolic [file join $links design] [file join $::harness::root design]
+        file mkdir [file join $links file] [file join $links kit]
+        file link -symbolic [file join $links file bit90.tcl] [file join $::harness::root design bit90.tcl]
+        file link -symbolic [file join $links kit bit90.tcl] [file join $::harness::root design kit.tcl]
+        ::commands_cases::variant [file join $links variant.tcl] 92.5
+        set arguments [lmap word $arguments {string map [list LINKS $links] $word}]
+        set pattern [string map [list LINKS $links] $pattern]
+        set before [::commands_cases::tree_state {design build/sizes}]
+
+        lassign [::commands_cases::streams $::harness::root size bit90 {*}$arguments] code out err
+        expect {$code == 1} "size bit90 $arguments exited $code: $out"
+        expect {[string match $pattern $err]} "size bit90 $arguments said \"$err\", expected $pattern"
+        expect {[::commands_cases::tree_state {design build/sizes}] eq $before} "design/ or build/sizes/ changed"
+    }} $arguments $pattern]
+}
+unset name arguments pattern
+
 # figures of a run folder given relative to the caller's folder
 
-# a band of five points with unequal phases and levels; the worst of each figure is in a different place
+# A band of 15 points with unequal phases and levels, the worst of each figure in a different place.
+# Five points set the figures, and the ten between them are milder.
 proc ::commands_cases::sp_run {folder} {
     variable pi
     file mkdir $folder
-    set phases {91.5 89.0 93.2 90.4 88.7}
-    set levels {
-        0 {{0.90 0.10 0.30} {0.85 0.12 0.10} {0.80 0.20 0.10} {0.88 0.10 0.12} {0.90 0.10 0.10}}
-        1 {{0.70 0.15 0.10} {0.75 0.10 0.10} {0.72 0.10 0.25} {0.65 0.18 0.10} {0.70 0.10 0.10}}
+    set phases {}
+    set levels {0 {} 1 {}}
+    foreach phase {91.5 89.0 93.2 90.4 88.7} level0 {{0.90 0.10 0.30} {0.85 0.12 0.10} {0.80 0.20 0.10}
+            {0.88 0.10 0.12} {0.90 0.10 0.10}} level1 {{0.70 0.15 0.10} {0.75 0.10 0.10} {0.72 0.10 0.25}
+            {0.65 0.18 0.10} {0.70 0.10 0.10}} {
+        lappend phases $phase 90.5 90.5
+        dict lappend levels 0 $level0 {0.90 0.10 0.10} {0.90 0.10 0.10}
+        dict lappend levels 1 $level1 {0.75 0.10 0.10} {0.75 0.10 0.10}
     }
     foreach state {0 1} {
         set lines {}
         set index 0
         foreach phase $phases magnitudes [dict get $levels $state] {
-            set frequency [expr {57e9 + 1.5e9 * $index}]
+            set frequency [expr {57e9 + 0.5e9 * $index}]
             set angle [expr {-100.0 - 2.0 * $index + $state * $phase}]
             set fields {}
             foreach magnitude $magnitudes degrees [list $angle 30 -30] {
@@ -554,4 +672,19 @@ check command_figures_relative_folder {
     lassign [::commands_cases::streams $folder figures sp run/sp/ff] code out err
     expect {$code == 1 && [string match "*cannot read $folder/run/sp/ff/sp_d0.txt*" $err]} \
         "a missing run folder gave $code: $err"
+}
+
+# on a fresh clone the views have not drawn the layout yet, and the message says what builds it
+check command_fresh_clone_routes {
+    set folder [scratch command_fresh_clone]
+    foreach part {bin sizer signoff cells design} {
+        file copy [file join $::harness::root $part] [file join $folder $part]
+    }
+    foreach arguments {{netlist bit90} {backannotate bit90 build/signoff/bit90}} {
+        set status [catch {exec tclsh [file join $folder bin gieps] {*}$arguments 2>@1} output]
+        expect {$status != 0} "gieps $arguments exited 0: $output"
+        expect {[string match "*build/layout/bit90.wires is missing; make views draws the layout, which writes it*" $output]} \
+            "gieps $arguments said: $output"
+        expect {![file exists [file join $folder build]]} "gieps $arguments wrote into build/"
+    }
 }

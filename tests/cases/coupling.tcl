@@ -9,7 +9,7 @@ proc lagging_s11_db {name k} {
     set library [file join $::harness::root models lumped.lib]
     set channel [open [file join $folder bench.sp] w]
     puts $channel "ideal lagging state of the bridged-T bit
-.include $library
+.include \"$library\"
 XL1 in mid out mid ind_pair l=$l1 k=$k q=1e9 f0=60g
 C1 in out 20f
 C2 mid 0 $c2

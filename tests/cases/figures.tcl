@@ -144,6 +144,73 @@ check figures_empty_file {
     refuses {figures $folder} "*holds no data*"
 }
 
+# the deck must sweep the points that the post holds every figure over
+check figures_sweep_matches_deck {
+    set text [::gieps::netlist::read_text [file join $::harness::root benches bit90 sp.sp]]
+    set sweeps [regexp -all -inline -line {^sp lin (\d+) (\S+)g (\S+)g$} $text]
+    expect {[llength $sweeps] == 8} "the deck has [expr {[llength $sweeps] / 4}] sp sweeps, not 2"
+    foreach {- count from to} $sweeps {
+        lassign $::gieps::figures::sp_sweep low high points
+        expect {$from * 1e9 == $low && $to * 1e9 == $high && $count == $points} \
+            "the deck sweeps $count points from $from to $to GHz, the post holds $::gieps::figures::sp_sweep"
+    }
+}
+
+# a band cut short reads better than the whole band, so a missing point fails
+proc cut_band {folder state keep} {
+    set path [file join $folder sp_d$state.txt]
+    set lines [split [string trim [::gieps::netlist::read_text $path]] \n]
+    ::gieps::netlist::write_text $path [join [lmap index $keep {lindex $lines $index}] \n]\n
+}
+
+check figures_fourteen_points_last_missing {
+    set folder [scratch figures_fourteen_last]
+    band $folder [flat 90]
+    cut_band $folder 1 {0 1 2 3 4 5 6 7 8 9 10 11 12 13}
+    refuses {figures $folder} "*sp_d1.txt lacks the point at 64 GHz of the sweep of 15 points from 57 to 64 GHz (it holds 14 points)"
+}
+
+check figures_fourteen_points_first_missing {
+    set folder [scratch figures_fourteen_first]
+    band $folder [flat 90]
+    cut_band $folder 0 {1 2 3 4 5 6 7 8 9 10 11 12 13 14}
+    refuses {figures $folder} "*sp_d0.txt lacks the point at 57 GHz of the sweep*"
+}
+
+check figures_fourteen_points_middle_missing {
+    set folder [scratch figures_fourteen_middle]
+    band $folder [flat 90]
+    cut_band $folder 0 {0 1 2 3 4 5 6 8 9 10 11 12 13 14}
+    cut_band $folder 1 {0 1 2 3 4 5 6 8 9 10 11 12 13 14}
+    refuses {figures $folder} "*sp_d0.txt lacks the point at 60.5 GHz of the sweep*"
+}
+
+# both files cut to 57 to 59 GHz
+check figures_five_points_both_states {
+    set folder [scratch figures_five]
+    band $folder [flat 90]
+    cut_band $folder 0 {0 1 2 3 4}
+    cut_band $folder 1 {0 1 2 3 4}
+    refuses {figures $folder} "*sp_d0.txt lacks the point at 59.5 GHz of the sweep of 15 points from 57 to 64 GHz (it holds 5 points)"
+}
+
+check figures_one_point_each {
+    set folder [scratch figures_one]
+    band $folder [flat 90]
+    cut_band $folder 0 {7}
+    cut_band $folder 1 {7}
+    refuses {figures $folder} "*sp_d0.txt lacks the point at 57 GHz*"
+}
+
+check figures_sixteen_points {
+    set folder [scratch figures_sixteen]
+    band $folder [flat 90]
+    set channel [open [file join $folder sp_d0.txt] a]
+    puts $channel [lindex [split [::gieps::netlist::read_text [file join $folder sp_d0.txt]] \n] 14]
+    close $channel
+    refuses {figures $folder} "*sp_d0.txt holds 16 points, more than the 15 of the sweep"
+}
+
 check figures_unknown_bench {
     refuses {::gieps::figures::run nobench /tmp} "*bench nobench is not known*"
 }

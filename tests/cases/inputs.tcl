@@ -30,6 +30,10 @@ foreach {name key value pattern} {
     node_pass_fraction   node_pass  1.5     "node_pass = 1.5 is not a whole number"
     node_capacitance     mid_ff     -1      "mid_ff = -1 must be at least 0"
     kit_unknown          kit        nokit   "kit = nokit is not supported*"
+    frequency_hex        f0_ghz     0x3C    "f0_ghz is not a number: 0x3C"
+    frequency_octal      f0_ghz     060     "f0_ghz is not a number: 060"
+    frequency_past_range f0_ghz     1e400   "f0_ghz = 1e400 is beyond the floating-point range"
+    frequency_inf        f0_ghz     inf     "f0_ghz is not a number: inf"
 } {
     check inputs_$name [list apply {{design kit key value pattern} {
         dict set design $key $value
@@ -113,4 +117,80 @@ check inputs_failure_writes_nothing {
     expect {$status != 0} "gieps size exited 0 with k = 0.7"
     expect {[string match "*k = 0.7 must be at most 0.5*" $output]} "message was: $output"
     expect {![file exists [file join $folder build sizes bit90.tcl]]} "a sizes file was written"
+}
+
+# one number rule for requirement and sizes files: each form is refused or taken by both alike
+check inputs_number_rule_shared {
+    foreach value {0x3C 060 1e400 inf nan 60.0.0 " 60" 6e1 60. .5 +60 -1e-3} {
+        set requirement [catch {::gieps::inputs::number [dict create f0_ghz $value] f0_ghz} first]
+        set sizes [catch {::gieps::sizes::value [dict create f0_ghz $value] f0_ghz} second]
+        expect {$requirement == $sizes} "$value: the requirement reader gave \"$first\", the sizes reader \"$second\""
+    }
+    expect {[::gieps::inputs::number {f0_ghz 6e1} f0_ghz] == 60.0} "6e1 read as something other than 60"
+}
+
+check inputs_pdk_root_unset {
+    set saved [array get ::env PDK_ROOT]
+    try {
+        unset -nocomplain ::env(PDK_ROOT)
+        refuses {::gieps::inputs::kit ihp-sg13g2} "PDK_ROOT is not set, so kit = ihp-sg13g2 cannot be found"
+        set ::env(PDK_ROOT) ""
+        refuses {::gieps::inputs::kit ihp-sg13g2} "PDK_ROOT is not set, so kit = ihp-sg13g2 cannot be found"
+        set ::env(PDK_ROOT) [file join $::harness::root build tests no_kit_here]
+        refuses {::gieps::inputs::kit ihp-sg13g2} "kit = ihp-sg13g2 is not installed under PDK_ROOT (*no_kit_here)"
+    } finally {
+        unset -nocomplain ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
+check inputs_folder_named_as_file {
+    set folder [scratch inputs_folder]
+    refuses {::gieps::inputs::read $folder} "cannot read $folder, which is a folder"
+}
+
+# a requirement holds only its block's keys, and names the block that is sized
+check inputs_requirement_keys {
+    set folder [scratch inputs_requirement]
+    set path [file join $folder bit90.tcl]
+    set text [::gieps::netlist::read_text $design_file]
+    ::gieps::netlist::write_text $path $text
+    set read [::gieps::inputs::requirement $path bit90 $::gieps::bit90::keys]
+    expect {[dict size $read] == [llength $::gieps::bit90::keys]} \
+        "design/bit90.tcl holds [dict size $read] keys, the block reads [llength $::gieps::bit90::keys]"
+    ::gieps::netlist::write_text $path "${text}set w4_um 12\n"
+    refuses {::gieps::inputs::requirement $path bit90 $::gieps::bit90::keys} "*bit90.tcl: w4_um is not a key of the bit90 requirement"
+    ::gieps::netlist::write_text $path [string map {"set block bit90" "set block rtps3"} $text]
+    refuses {::gieps::inputs::requirement $path bit90 $::gieps::bit90::keys} "*bit90.tcl: block = rtps3, where bit90 is sized"
+    ::gieps::netlist::write_text $path [string map {"set block bit90\n" ""} $text]
+    refuses {::gieps::inputs::requirement $path bit90 $::gieps::bit90::keys} "block is missing"
+    set rtps3 [::gieps::inputs::requirement [file join $::harness::root design rtps3.tcl] rtps3 $::gieps::rtps3::keys]
+    expect {[dict size $rtps3] == [llength $::gieps::rtps3::keys]} \
+        "design/rtps3.tcl holds [dict size $rtps3] keys, the block reads [llength $::gieps::rtps3::keys]"
+}
+
+# A point that the refinement cannot reach names the input to change, and the value it names sizes.
+# k = 0.5 is inside the sizer's range and phase 179.9 deg inside the requirement's.
+foreach {name key value names} {
+    k_half       k          0.5    {k phase_deg}
+    phase_179_9  phase_deg  179.9  {phase_deg}
+} {
+    check inputs_refinement_names_$name [list apply {{design kit key value names} {
+        dict set design $key $value
+        if {![catch {size_with $design $kit} message]} {
+            error "$key = $value sized"
+        }
+        expect {[string match "the refinement drives * to zero or below in step * at k = * and phase_deg = *; with the other inputs as given, * converges" $message]} \
+            "message: $message"
+        set named [regexp -all -inline {(k|phase_deg) = ([0-9.]+)} [lindex [split $message \;] 1]]
+        expect {[lsort [lmap {- name -} $named {set name}]] eq [lsort $names]} "named $named, expected $names"
+        foreach {- name number} $named {
+            size_with [dict replace $design $name $number] $kit
+        }
+    }} $design $kit $key $value $names]
+}
+
+check inputs_refinement_names_neither {
+    dict set design w2_um 200
+    refuses {size_with $design $kit} "the refinement drives C3 to zero or below in step * at k = 0.1 and phase_deg = 94.74; neither k = 0 nor phase_deg = 90 converges with the other inputs as given, so the switch widths or lp_ph must change"
 }

@@ -34,9 +34,10 @@ check layout_fold_garbled {
     refuses {::gieps::mapping::fold 7.5 0.51 12.0} "a switch of 7.5 fingers cannot be folded"
 }
 
-# one 2 um MIM is 1.5 x 4 + 0.04 x 8 = 6.32 fF, so two in series reach down to 3.16 fF
+# One 2 um MIM is 1.5 x 4 + 0.04 x 8 = 6.32 fF, so two in series reach down to 3.16 fF. Sides are
+# rounded to the 10 nm grid: 6.3 fF (1.997 um) takes one MIM, 6.2 fF (1.980 um) two of 2.82 um.
 check layout_mim_count_limits {
-    foreach {capacitance count side} {1.99 0 0 3.16 2 2.0 6.3 2 2.845 6.32 1 2.0 41.8173 1 5.225} {
+    foreach {capacitance count side} {1.99 0 0 3.16 2 2.0 6.2 2 2.82 6.3 1 2.0 6.32 1 2.0 41.8173 1 5.23} {
         lassign [::gieps::mapping::mim_count C3 $capacitance $mim_kit 2.0] found found_side
         expect {$found == $count && $found_side == $side} \
             "$capacitance fF gave $found MIMs of $found_side um, not $count of $side"
@@ -124,8 +125,10 @@ check layout_range_smallest_one_c3 {
 
 check layout_range_rows_not_dividing {
     set sizes [range_sizes today]
-    dict set sizes m3_rows 7
-    refuses {draw_layout rows_not_dividing $sizes} "*XM3: 75 fingers do not fold into 7 rows*"
+    dict set sizes m3_ng 76
+    dict set sizes m3_w_um 152
+    dict set sizes m3_rows 3
+    refuses {draw_layout rows_not_dividing $sizes} "*m3_rows = 3 is not an odd count that divides m3_ng = 76*"
 }
 
 check layout_range_c3_count_garbled {
@@ -135,15 +138,15 @@ check layout_range_c3_count_garbled {
 }
 
 # IN's landing rises from its bus and OUT's hangs from its own, so XM1's row keeps them 2 um apart
-# only with fingers of 1.66 um or more
+# only with fingers of 1.66 um or more, which the rule table holds before the layout draws
 check layout_range_m1_landings_apart {
     set sizes [range_sizes today]
-    dict set sizes m1_w_um 25.5
-    dict set sizes m1_wf_um 1.7
+    dict set sizes m1_w_um 24.9
+    dict set sizes m1_wf_um 1.66
     expect_drawn [draw_layout m1_fingers_wide $sizes]
-    dict set sizes m1_w_um 24
-    dict set sizes m1_wf_um 1.6
-    refuses {draw_layout m1_fingers_narrow $sizes} "*XM1's fingers of 1.6 um bring the IN and OUT landings within 2.0 um"
+    dict set sizes m1_w_um 24.75
+    dict set sizes m1_wf_um 1.65
+    refuses {draw_layout m1_fingers_narrow $sizes} "*m1_wf_um = 1.65 must be at least 1.66 (the layout: IN and OUT landings 2 um apart)"
 }
 
 # Inner routes of each net, summed from the route file, against those of the layout before the
@@ -168,4 +171,147 @@ check layout_range_inner_routes_not_longer {
         expect {[dict get $lengths $net] <= $before + 0.005} \
             "$net's inner route is [format %.2f [dict get $lengths $net]] um, longer than the $before um before"
     }
+}
+
+# Every width, length and side of the committed sizes against what Magic extracts from the drawn
+# layout, exactly. LVS cannot stand in for this, because it passes a C3 of 4.905 um drawn at 4.91 um.
+
+# devices of an extracted flat netlist by role: switch fingers by the nets of their diffusions,
+# the inverter by its gate on D, MIMs by their plates and the gate resistors
+proc drawn_devices {text} {
+    set devices [dict create]
+    foreach line [split $text \n] {
+        if {![string match X* $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set model [lsearch -inline -regexp $fields {^(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd)$}]
+        if {$model eq ""} {
+            error "not a device of the cell: $line"
+        }
+        set nets [lrange $fields 1 [lsearch $fields $model]-1]
+        set size [dict create]
+        foreach field [lrange $fields [lsearch $fields $model]+1 end] {
+            if {[regexp {^([wl])=([0-9.]+)u$} $field -> name value]} {
+                dict set size $name $value
+            }
+        }
+        if {![dict exists $size w] || ![dict exists $size l]} {
+            error "no w and l in: $line"
+        }
+        switch -- $model {
+            sg13_lv_nmos {
+                set ends [lsort [list [lindex $nets 0] [lindex $nets 2]]]
+                set switches {{IN OUT} m1 {MID X} m2 {VSS X} m3}
+                if {[lindex $nets 1] eq "D"} {
+                    set role mn
+                } elseif {[dict exists $switches $ends]} {
+                    set role [dict get $switches $ends]
+                } else {
+                    error "an nmos between $ends: $line"
+                }
+            }
+            sg13_lv_pmos { set role mp }
+            cap_cmim { set role [expr {[lsort $nets] eq {MID X} ? "c2" : "c3"}] }
+            rppd { set role rb }
+        }
+        dict lappend devices $role [list [dict get $size w] [dict get $size l]]
+    }
+    return $devices
+}
+
+# the sizes' count and key pair of each role
+proc drawn_roles {sizes} {
+    set roles [dict create \
+        m1 [list [dict get $sizes m1_ng] m1_wf_um m1_l_um] m2 [list [dict get $sizes m2_ng] m2_wf_um m2_l_um] \
+        m3 [list [dict get $sizes m3_ng] m3_wf_um m3_l_um] mn {1 mn_w_um mn_l_um} mp {1 mp_w_um mp_l_um} \
+        c2 {1 c2_mim_w_um c2_mim_l_um} c3 [list [dict get $sizes c3_mims] c3_mim_w_um c3_mim_l_um] \
+        rb {3 rb_w_um rb_l_um}]
+    return [dict filter $roles script {role row} {expr {[lindex $row 0] > 0}}]
+}
+
+# an error names the first role whose count or size differs from the sizes
+proc compare_drawn {sizes devices} {
+    set roles [drawn_roles $sizes]
+    if {[lsort [dict keys $devices]] ne [lsort [dict keys $roles]]} {
+        error "the layout holds [lsort [dict keys $devices]], the sizes [lsort [dict keys $roles]]"
+    }
+    dict for {role row} $roles {
+        lassign $row count width length
+        set drawn [dict get $devices $role]
+        if {[llength $drawn] != $count} {
+            error "$role: [llength $drawn] devices drawn, the sizes give $count"
+        }
+        foreach device $drawn {
+            lassign $device w l
+            if {$w != [dict get $sizes $width] || $l != [dict get $sizes $length]} {
+                error "$role: drawn w = $w, l = $l um, the sizes give $width = [dict get $sizes $width], $length = [dict get $sizes $length]"
+            }
+        }
+    }
+}
+
+# the layout of a drawn sizes file, finished as make views finishes it, flattened by KLayout so
+# that Magic sees each rppd under its EXTBlock, and extracted by Magic
+proc extract_drawn {folder} {
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)]} {
+        set python $::env(PYTHON_EXE)
+    }
+    set gds [file join $folder build gds bit90.gds]
+    set flat [file join $folder flat.gds]
+    exec $python [file join $::harness::root layout finish_gds.py] $gds
+    exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+layout.top_cell().flatten(-1, True)
+layout.write(sys.argv[2])
+} $gds $flat
+    set script [file join $folder extract.tcl]
+    ::gieps::netlist::write_text $script [join [list "drc off" [list gds read $flat] "load [list [file rootname [file tail $gds]]]" \
+        "select top cell" "extract do local" "ext2spice lvs" "ext2spice hierarchy off" "extract all" \
+        "ext2spice -o extracted.spice" "quit -noprompt"] \n]\n
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set start [pwd]
+    cd $folder
+    try {
+        exec env PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $rc $script < /dev/null > extract.log 2>@1
+    } finally {
+        cd $start
+    }
+    return [::gieps::netlist::read_text [file join $folder extracted.spice]]
+}
+
+check layout_committed_sizes_drawn_exactly {
+    set sizes [::gieps::inputs::read [file join $::harness::root design sizes bit90.tcl]]
+    set folder [draw_layout committed $sizes]
+    set devices [drawn_devices [extract_drawn $folder]]
+    compare_drawn $sizes $devices
+}
+
+# the comparison sees 10 nm either way on C3, a count that differs, and a line it cannot read
+check layout_drawn_comparison_edges {
+    set sizes [::gieps::inputs::read [file join $::harness::root design sizes bit90.tcl]]
+    set devices [dict create]
+    dict for {role row} [drawn_roles $sizes] {
+        lassign $row count width length
+        dict set devices $role [lrepeat $count [list [dict get $sizes $width] [dict get $sizes $length]]]
+    }
+    compare_drawn $sizes $devices
+    set side [dict get $sizes c3_mim_w_um]
+    foreach step {0.01 -0.01} {
+        set moved [format %.2f [expr {$side + $step}]]
+        refuses {compare_drawn [dict replace $sizes c3_mim_w_um $moved] $devices} "c3: drawn w = $side, l = $side um*"
+    }
+    dict lappend devices m1 {2 0.13}
+    refuses {compare_drawn $sizes $devices} "m1: [expr {[dict get $sizes m1_ng] + 1}] devices drawn, the sizes give [dict get $sizes m1_ng]"
+    dict unset devices mn
+    refuses {compare_drawn $sizes $devices} "the layout holds *, the sizes *"
+
+    set read [drawn_devices "X1 VSS X cap_cmim l=${side}u w=${side}u\nX2 IN g1 OUT VSS sg13_lv_nmos ad=0.38p w=2u l=0.13u\n"]
+    expect {$read eq [list c3 [list [list $side $side]] m1 {{2 0.13}}]} "read $read"
+    refuses {drawn_devices "X1 VSS X cap_cmim l=${side}u\n"} "no w and l in: *"
+    refuses {drawn_devices "X1 VSS X sg13_hv_nmos w=1u l=1u\n"} "not a device of the cell: *"
 }

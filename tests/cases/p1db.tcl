@@ -140,7 +140,31 @@ check p1db_seven_steps {
     set folder [scratch p1db_seven]
     set curve {expr {0.25 * ($power - 7)}}
     ::p1db_cases::write $folder [concat [::p1db_cases::search 0 -2 $curve 7] [::p1db_cases::search 1 -3 $curve]]
-    refuses {::p1db_cases::figures $folder} "*state 0 has 7 bisection steps, expected 1 to 6*"
+    refuses {::p1db_cases::figures $folder} "*state 0 has 7 bisection steps, more than the 6 of the search*"
+}
+
+# a search cut short would take its last bracket as the 1 dB point, so 5 of 6 steps fails
+check p1db_five_steps {
+    set folder [scratch p1db_five]
+    set curve {expr {0.25 * ($power - 7)}}
+    ::p1db_cases::write $folder [concat [::p1db_cases::search 0 -2 $curve] [::p1db_cases::search 1 -3 $curve 5]]
+    refuses {::p1db_cases::figures $folder} "*state 1 has 5 of its 6 bisection steps, and step 6 is missing*"
+}
+
+# the whole run recorded at tt, with state 1 cut to 4 of its steps
+check p1db_recorded_run_cut {
+    set folder [scratch p1db_recorded_cut]
+    set lines [::p1db_cases::lines_of $::p1db_cases::record]
+    set kept {}
+    set count 0
+    foreach line $lines {
+        if {[regexp {^1 step } $line] && [incr count] > 4} {
+            continue
+        }
+        lappend kept $line
+    }
+    ::p1db_cases::write $folder $kept
+    refuses {::p1db_cases::figures $folder} "*state 1 has 4 of its 6 bisection steps, and step 5 is missing*"
 }
 
 # 0.25 dB per dB above 7 dBm: the steps run 10 dBm (0.75 dB), then 17.5 dBm (2.625 dB)

@@ -42,6 +42,25 @@ check sizes_fingers_on_grid {
     refuses {::gieps::mapping::fingers M 0.25 2.0} "M finger = 0.25 um is under 0.3 um"
 }
 
+# The generators draw on a 10 nm grid, where the 5 nm grid of the first sizes gave 4.905 um for C3
+# and Magic drew 4.91 um.
+check sizes_on_generator_grid {
+    set mim {mim_ff_per_um2 1.5 mim_ff_per_um 0.04}
+    foreach {exact side} {4.906 4.91 4.904 4.9 2.004 2.0} {
+        set found [::gieps::mapping::mim_side C [::gieps::mapping::mim_value $exact $mim] $mim]
+        expect {$found == $side} "a $exact um MIM maps onto $found um, not $side"
+    }
+    set length [::gieps::mapping::rppd_length 10e3 0.5 {rppd_ohm_sq 260 rppd_end_ohm 0}]
+    expect {$length == 19.23} "10 kohm at 0.5 um and 260 ohm per square gave $length um"
+    foreach block {bit90 rtps3} {
+        dict for {key value} [::gieps::inputs::read [file join $::harness::root design sizes $block.tcl]] {
+            if {[string match *_um $key]} {
+                expect {abs($value * 100.0 - round($value * 100.0)) < 1e-6} "$block $key = $value is off the 10 nm grid"
+            }
+        }
+    }
+}
+
 check sizes_mim_under_generator {
     refuses {::gieps::mapping::mim_side C 5.0 {mim_ff_per_um2 1.5 mim_ff_per_um 0.04}} "*under the generator's 2 um"
 }

@@ -3,14 +3,14 @@
 set committed [::gieps::inputs::read [file join $::harness::root design sizes bit90.tcl]]
 
 # every key the views read: key, least value that passes (- if it must be above 0), greatest (- if
-# none), as the kit's generators and the sizer give them
+# none), as the kit's generators, the layout and the range drawn clean give them
 set limits {
-    m1_ng 1 -  m1_rows 1 -  m1_wf_um 0.15 -  m1_w_um 0.15 -  m1_l_um 0.13 -
-    m2_ng 1 -  m2_rows 1 -  m2_wf_um 0.15 -  m2_w_um 0.15 -  m2_l_um 0.13 -
-    m3_ng 1 -  m3_rows 1 -  m3_wf_um 0.15 -  m3_w_um 0.15 -  m3_l_um 0.13 -
-    mn_w_um 0.15 -  mn_l_um 0.13 -  mp_w_um 0.15 -  mp_l_um 0.13 -
+    m1_ng 2 80  m1_rows 1 1  m1_wf_um 1.66 8  m1_w_um 3.32 160  m1_l_um 0.13 1
+    m2_ng 1 32  m2_rows 1 1  m2_wf_um 1.47 7.52  m2_w_um 1.47 60.16  m2_l_um 0.13 1
+    m3_ng 1 160  m3_rows 1 3  m3_wf_um 0.49 8  m3_w_um 0.49 320  m3_l_um 0.13 1
+    mn_w_um 0.28 2  mn_l_um 0.13 0.83  mp_w_um 0.28 2.1  mp_l_um 0.13 0.83
     c2_mim_w_um 2 30  c2_mim_l_um 2 30  c3_mims 0 2  c3_mim_w_um 2 30  c3_mim_l_um 2 30
-    rb_w_um 0.5 -  rb_l_um 0.5 -
+    rb_w_um 0.5 0.53  rb_l_um 0.5 60
     f0_ghz - -  l1_ph - -  l2_ph - -  k 0 0.5  q - -  lp_ph 0 -
 }
 
@@ -92,9 +92,10 @@ check sizes_values_not_a_number {
 
 # forms that Tcl and SPICE read differently, or not at all
 check sizes_values_number_forms {
-    foreach value {0x10 010 { 5} 5um 1,5 nan inf {} 1e999 .} {
+    foreach value {0x10 010 { 5} 5um 1,5 nan inf {} .} {
         refuses {checked [dict replace $committed rb_l_um $value]} "rb_l_um is not a number: $value"
     }
+    refuses {checked [dict replace $committed rb_l_um 1e999]} "rb_l_um = 1e999 is beyond the floating-point range"
 }
 
 check sizes_values_zero {
@@ -130,18 +131,35 @@ check sizes_values_block_without_rules {
     refuses {checked [dict replace $committed block rtps3]} "block rtps3 has no drawn sizes rules"
 }
 
-# just under each minimum and just over each maximum, with the generator or rule named
+# one step past each bound (a count, 10 nm or 0.001), with its reason named
+proc past {key kind limit direction} {
+    set step [dict get {whole 1 grid 0.01 number 0.001 mims 1} $kind]
+    return [format [expr {$kind eq "grid" ? "%.2f" : "%.6g"}] [expr {$limit + $direction * $step}]]
+}
+
+proc kind_of {key} {
+    dict for {part rows} [dict get $::gieps::sizes::rules bit90] {
+        foreach {name kind bounds when reasons} $rows {
+            if {$name eq $key} {
+                return $kind
+            }
+        }
+    }
+    error "no rule for $key"
+}
+
 check sizes_values_just_outside {
     foreach {key least greatest} $limits {
-        if {$least ni {- 0 1}} {
-            set value [expr {$least - 0.001}]
-            refuses {checked [with_value $committed $key $value]} "$key = $value must be at least $least (the * generator's ?min)"
+        set kind [kind_of $key]
+        if {$least ni {- 0} && !($kind eq "whole" && $least == 1)} {
+            set value [past $key $kind $least -1]
+            refuses {checked [with_value $committed $key $value]} "$key = $value must be at least $least (the *)"
         }
         if {$greatest ne "-" && $key ne "c3_mims"} {
-            set value [expr {$greatest + 0.001}]
+            set value [past $key $kind $greatest 1]
             set pattern "$key = $value must be at most $greatest"
             if {$key ne "k"} {
-                append pattern " (the cap_cmim generator's ?max)"
+                append pattern " (the *)"
             }
             refuses {checked [with_value $committed $key $value]} $pattern
         }
@@ -154,12 +172,22 @@ check sizes_values_just_outside {
     }
 }
 
+# the committed sizes with a switch's total width drawn as few fingers as its bounds allow
+proc with_total {sizes prefix total} {
+    set least [::gieps::sizes::bound bit90 ${prefix}_ng min]
+    set widest [::gieps::sizes::bound bit90 ${prefix}_wf_um max]
+    set count [expr {max($least, int(ceil($total / $widest - 1e-9)))}]
+    return [with_fingers $sizes $prefix $count [format %.2f [expr {$total / $count}]]]
+}
+
 check sizes_values_just_inside {
     foreach {key least greatest} $limits {
         foreach value [list $least $greatest] {
             if {$value eq "-"} continue
             if {[regexp {^(m[123])_w_um$} $key -> prefix]} {
-                checked [with_fingers $committed $prefix 1 $value]
+                checked [with_total $committed $prefix $value]
+            } elseif {$key eq "m3_rows"} {
+                checked [dict replace [with_fingers $committed m3 45 2] m3_rows $value]
             } else {
                 checked [with_value $committed $key $value]
             }
@@ -170,11 +198,51 @@ check sizes_values_just_inside {
     }
 }
 
+# rows are odd and divide the fingers, as the layout folds them
+check sizes_values_rows_fold {
+    refuses {checked [dict replace [with_fingers $committed m3 40 2] m3_rows 3]} \
+        "m3_rows = 3 is not an odd count that divides m3_ng = 40"
+    refuses {checked [dict replace [with_fingers $committed m3 45 2] m3_rows 2]} \
+        "m3_rows = 2 is not an odd count that divides m3_ng = 45"
+    checked [dict replace [with_fingers $committed m3 45 2] m3_rows 3]
+}
+
+# two C3 MIMs in series are drawn up to 8.8 um, one up to the generator's 30 um
+check sizes_values_c3_pair_side {
+    checked [dict replace $committed c3_mims 2 c3_mim_w_um 8.8 c3_mim_l_um 8.8]
+    refuses {checked [dict replace $committed c3_mims 2 c3_mim_w_um 8.81 c3_mim_l_um 8.81]} \
+        "c3_mim_w_um = 8.81 must be at most 8.8 with two MIMs in series (the layout: Metal5 space M5.f)"
+    refuses {checked [dict replace $committed c3_mims 2 c3_mim_w_um 8.8 c3_mim_l_um 8.81]} \
+        "c3_mim_l_um = 8.81 must be at most 8.8 with two MIMs in series*"
+    checked [dict replace $committed c3_mims 1 c3_mim_w_um 8.81 c3_mim_l_um 8.81]
+}
+
+# 5 nm off the generators' 10 nm grid is refused, and the next grid line taken
+check sizes_values_off_grid {
+    set count 0
+    dict for {part rows} [dict get $::gieps::sizes::rules bit90] {
+        foreach {key kind bounds when reasons} $rows {
+            if {$kind ne "grid"} continue
+            set value [dict get $committed $key]
+            set off [format %.3f [expr {$value + 0.005}]]
+            refuses {checked [with_value $committed $key $off]} "$key = $off is off the 10 nm grid on which the kit's generators draw"
+            if {![string match m?_w_um $key]} {
+                checked [with_value $committed $key [format %.2f [expr {$value + 0.01}]]]
+            }
+            incr count
+        }
+    }
+    expect {$count == 19} "$count keys on the grid checked, not 19"
+    refuses {checked [dict replace $committed mp_w_um 0.375]} "mp_w_um = 0.375 is off the 10 nm grid*"
+    refuses {checked [dict replace $committed c3_mim_w_um 4.905 c3_mim_l_um 4.905]} "c3_mim_w_um = 4.905 is off the 10 nm grid*"
+    checked [dict replace $committed rb_l_um 19.42000000001]
+}
+
 check sizes_values_counts_not_whole {
-    foreach key {m1_ng m2_rows m3_ng} {
+    foreach key {m1_ng m2_ng m3_ng} {
         refuses {checked [dict replace $committed $key 2.5]} "$key = 2.5 is not a whole number"
         refuses {checked [dict replace $committed $key 1e1]} "$key = 1e1 is not a whole number"
-        refuses {checked [dict replace $committed $key 0]} "$key = 0 must be at least 1"
+        refuses {checked [dict replace $committed $key 0]} "$key = 0 must be at least *"
     }
     refuses {checked [dict replace $committed c3_mims 1.5]} "c3_mims = 1.5 is not 0, 1 or 2"
     refuses {checked [dict replace $committed c3_mims 1.0]} "c3_mims = 1.0 is not 0, 1 or 2"
@@ -228,18 +296,33 @@ proc generator_defaults {device} {
 check sizes_values_kit_limits_from_generators {
     set compared 0
     dict for {part rows} [dict get $::gieps::sizes::rules bit90] {
-        foreach {key kind bounds when source} $rows {
-            set parameters [lassign $source device]
-            if {$device eq ""} continue
-            set defaults [generator_defaults $device]
-            foreach {bound limit} $bounds parameter $parameters {
+        foreach {key kind bounds when reasons} $rows {
+            foreach {bound limit} $bounds reason $reasons {
+                lassign $reason source device parameter
+                if {$source ne "generator"} continue
+                set defaults [generator_defaults $device]
                 expect {[dict exists $defaults $parameter]} "$device has no $parameter"
                 near $limit [dict get $defaults $parameter] 1e-9 "$key $bound against $device $parameter"
                 incr compared
             }
         }
     }
-    expect {$compared == 23} "$compared limits compared with the generators, not 23"
+    expect {$compared == 15} "$compared limits compared with the generators, not 15"
+}
+
+# every bound has a reason of a known kind, and a bound of the layout's own is inside the generator's
+check sizes_values_reasons {
+    dict for {part rows} [dict get $::gieps::sizes::rules bit90] {
+        foreach {key kind bounds when reasons} $rows {
+            expect {[llength $reasons] == [llength $bounds] / 2} "$key has [llength $reasons] reasons for [expr {[llength $bounds] / 2}] bounds"
+            foreach reason $reasons {
+                ::gieps::sizes::because $reason
+            }
+        }
+    }
+    refuses {::gieps::sizes::because {guess}} "unknown reason guess"
+    set nmos [generator_defaults sg13_lv_nmos]
+    expect {[::gieps::sizes::bound bit90 mn_w_um min] >= [dict get $nmos wmin]} "the inverter's least width is under the generator's"
 }
 
 # a scratch tree with what bin/gieps netlist and the layout read, and the sizes given

@@ -79,3 +79,18 @@ check survivors_port_coils_point_nine {
         dict set sizes lp_ph [expr {[dict get $sizes lp_ph] * 0.9}]
     }
 }
+
+# port coils at 45 pH, drawn twice in the draw of seed 20261222
+check survivors_port_coils_45 {
+    ::survivors::expect_broken {
+        dict set sizes lp_ph 45
+    }
+}
+
+# M2 at 11 fingers of the same width, drawn and extracted as such in that draw
+check survivors_m2_eleven_fingers {
+    ::survivors::expect_broken {
+        dict set sizes m2_ng 11
+        dict set sizes m2_w_um [format %.2f [expr {11 * [dict get $sizes m2_wf_um]}]]
+    }
+}

@@ -36,8 +36,8 @@ set c2_mim_w_um 7.84
 set c2_mim_l_um 7.84
 set c3_mim_ff 83.6346
 set c3_mims 1
-set c3_mim_w_um 7.415
-set c3_mim_l_um 7.415
+set c3_mim_w_um 7.42
+set c3_mim_l_um 7.42
 set rb_w_um 0.5
-set rb_l_um 19.415
+set rb_l_um 19.42
 set node_pass 0

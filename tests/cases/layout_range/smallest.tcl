@@ -40,5 +40,5 @@ set c3_mims 2
 set c3_mim_w_um 2
 set c3_mim_l_um 2
 set rb_w_um 0.5
-set rb_l_um 19.415
+set rb_l_um 19.42
 set node_pass 0

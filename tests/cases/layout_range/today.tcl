@@ -32,12 +32,12 @@ set mn_l_um 0.13
 set mp_w_um 0.5
 set mp_l_um 0.13
 set c2_mim_ff 46.7005
-set c2_mim_w_um 5.525
-set c2_mim_l_um 5.525
+set c2_mim_w_um 5.53
+set c2_mim_l_um 5.53
 set c3_mim_ff 41.8173
 set c3_mims 1
-set c3_mim_w_um 5.225
-set c3_mim_l_um 5.225
+set c3_mim_w_um 5.23
+set c3_mim_l_um 5.23
 set rb_w_um 0.5
-set rb_l_um 19.415
+set rb_l_um 19.42
 set node_pass 0

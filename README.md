@@ -15,7 +15,7 @@ Both commands do all the set-up on a fresh machine that has the tools below. `.c
 |---|---|
 | `bin/gieps size bit90` | element values and device sizes in `build/sizes/bit90.tcl` |
 | `bin/gieps size rtps3` | the design mode of the 3-bit reflective bit: its total phase, element values and device sizes in `build/sizes/rtps3.tcl` |
-| `bin/gieps size BLOCK --design FILE --out DIR` | sizes a variant of the requirement, FILE, into `DIR/BLOCK.tcl` and leaves `design/` and `build/sizes/` as they are (`--design` needs `--out`) |
+| `bin/gieps size BLOCK --design FILE --out DIR` | sizes a variant of the requirement, FILE, into `DIR/BLOCK.tcl` and leaves `design/` and `build/sizes/` as they are (`--design` needs `--out`, and DIR may be neither the requirement's own file nor any folder of `design/`) |
 | `bin/gieps bridged-t --phase-deg P --f0-ghz F --c1-ff C --k K` | one point of the bridged-T equations |
 | `bin/gieps reflective --lt-ph L --total-deg T --ratio R --bits N --f0-ghz F` | one point of the reflective-load equations |
 | `bin/gieps table 1`, `bin/gieps table 2` | the paper's Tables I and II recomputed beside the printed values, under a header line that names the columns |
@@ -29,9 +29,10 @@ Both commands do all the set-up on a fresh machine that has the tools below. `.c
 | `tclsh study/inner.tcl RUNDIR OUTDIR` | the sp figures with the route inductance inside the cell added to the extracted netlist of a `signoff sim` run |
 | `tclsh tests/faults/generate.tcl` | the planted faults of the sign-off, from the committed sizes and bench |
 | `signoff sim signoff/bit90_crossings.toml sp --corner ss_cold,ff_hot_low,ss_hot_rc_bcs,ff_cold_rc_wcs --samples 0 --out DIR` | the sp figures at the corner crossings (`doc/corners.rst`), outside CI |
+| `tclsh study/layout_range.tcl study/layout_range_points.txt study/layout_range.txt` | draws each point of the points file (changes of the committed sizes) in a copy of the tree and judges it with the sign-off's DRC and LVS, outside CI |
 | `make plots RUN=DIR` | the datasheet's plots from the sp runs of a sign-off (`--out DIR`); needs gnuplot |
 
-Files and folders given to `bin/gieps` are taken from the current directory. Every value of `design/sizes/bit90.tcl` that the netlist and the layout read is checked (a number, within the range of the kit's device generators) before either writes anything. `design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. A document quotes a value of a sizes file only through a reStructuredText substitution named after its block and key (`|rtps3.total_deg|`, defined at the end of the document), and the suite compares each one with the committed file, so a resize that leaves a document behind fails it. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`. bit90's datasheet is `doc/bit90.rst`, its design notes `doc/design.rst`, and its corner crossings `doc/corners.rst`.
+Files and folders given to `bin/gieps` are taken from the current directory. Every value of `design/sizes/bit90.tcl` that the netlist and the layout read is checked before either writes anything: a number in the one decimal form that every reader of the project takes, every width, length and side on the 10 nm grid on which the kit's generators draw, and each within the range that the layout draws clean in DRC and LVS (`doc/design.rst`, Layout range). The sizer checks its own output against the same rules. `design/sizes/BLOCK.tcl` is the committed copy of the sizer's output, and every later step reads it. After a change to the requirement, the device figures or the sizer, copy `build/sizes/BLOCK.tcl` over it, or for bit90 run `make annotate`, which also brings the wiring up to date. The sign-off compares the committed and the built file, and its planted faults patch the committed sizes, so regenerate them after any change. A document quotes a value of a sizes file only through a reStructuredText substitution named after its block and key (`|rtps3.total_deg|`, defined at the end of the document), and the suite compares each one with the committed file, so a resize that leaves a document behind fails it. rtps3 is sized but not laid out yet. The equations, the design mode and the deviations from the paper's tables are described in `doc/sizer.rst`. bit90's datasheet is `doc/bit90.rst`, its design notes `doc/design.rst`, and its corner crossings `doc/corners.rst`.
 
 ## Listed misses
 
