@@ -179,6 +179,56 @@ The floor is set by the fingers' own contacts and Via1 cuts (about 0.8 ohm on IN
 
 The script draws every size that the design file's bounds allow: each switch from half to twice the first layout's width (M1 15 to 60 um, M2 10 to 40 um, M3 75 to 300 um) and M3 down to 20 um, C2 and C3 from a 2 um MIM to twice the first layout's capacitance, and C3 as one MIM, two in series or none. ``signoff run signoff/bit90.toml --only drc,lvs`` passed DRC and LVS once on each of the three sizes files of ``tests/cases/layout_range/`` (smallest: 8, 5 and 10 fingers, C2 at 2 um, C3 as two 2 um MIMs; the first layout's sizes; largest: 30, 20 and 150 fingers of 2 um, both MIMs at twice the capacitance), each as ``design/sizes/bit90.tcl`` in a copy of the tree after ``make views``, with the landings in place. This is a run of the sign-off on design variants, not a test of its checks. ``tests/cases/layout_range.tcl`` draws these files and others with Magic and checks that each GDS and routes file is written.
 
+Layout range
+~~~~~~~~~~~~
+
+The rule table of ``sizer/sizes.tcl`` accepts only sizes that the layout draws clean in DRC and LVS, and every view and the sizer itself check a sizes file against it before anything is written. Each bound is either a rule that the layout meets there or the edge of the range that was drawn. Every width, length and side must also lie on the 10 nm grid of the kit's generators, which round anything else, and ``layout_committed_sizes_drawn_exactly`` holds the committed sizes to the w and l that Magic extracts from the drawn cell.
+
+.. list-table:: Drawn range of each key, one key or group changed from the committed sizes
+   :header-rows: 1
+
+   * - key
+     - drawn clean
+     - one step outside
+   * - M1 fingers (``m1_wf_um``)
+     - 1.66 to 8 um
+     - the IN and OUT landings come within 2 um
+   * - M1 finger count
+     - 2 to 80
+     - one finger leaves IN and OUT each without a diffusion (LVS)
+   * - M1 and M2 rows
+     - 1
+     - five rows of M1 short IN to OUT, three rows of M2 short MID to X (LVS)
+   * - M2 fingers
+     - 1.47 to 7.52 um, 1 to 32 of them
+     - the MID landing comes within 0.21 um of the X landing
+   * - M3 fingers
+     - 0.49 to 8 um, 1 to 160 of them
+     - Metal1 area of the finger stripes, 0.09 um² (at 0.48 um)
+   * - M3 rows
+     - 1 to 3
+     - five rows short X to VSS (LVS)
+   * - switch length
+     - 0.13 to 1 um
+     - not run above 1 um
+   * - inverter nmos and pmos width
+     - 0.28 to 2 um (nmos), 0.28 to 2.1 um (pmos)
+     - M1.b at 0.27 um, and for the pmos from 2.15 um, with D shorted to VDD from 2.5 um
+   * - inverter length
+     - 0.13 to 0.83 um
+     - NWell space to the substrate tie, 0.24 um (at 0.84 um)
+   * - C2, C3 as one MIM
+     - 2 to 30 um, the generator's range
+     - the generator's limits
+   * - C3 as two MIMs in series
+     - 2 to 8.8 um
+     - M5.f at 8.9 um
+   * - gate resistors
+     - 0.5 to 0.53 um wide, 0.5 to 60 um long
+     - EXTBlock space at 0.6 um wide (0.54 to 0.59 um not run), and not run beyond 60 um long
+
+``tclsh study/layout_range.tcl study/layout_range_points.txt study/layout_range.txt`` drew both edges of every key inside the table, each in a copy of the tree judged by ``signoff run signoff/bit90.toml --only drc,lvs``, and all passed. The same run shows each point one step outside refused by the table before it is drawn. What fails outside was seen in 65 runs of the same layout script before the table held these bounds, recorded in ``study/layout_range_before.txt``. Upper bounds marked as the edge of the range (finger counts, finger widths and totals, switch and resistor lengths, the nmos width) are the largest values run, not failures. Two keys changed together were not run, so the corners of the range are not covered.
+
 Wiring inductance
 -----------------
 

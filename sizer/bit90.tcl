@@ -90,7 +90,7 @@ proc ::gieps::bit90::size {design kit limits} {
         dict set widths m3_w_um $m3_w
         foreach name {m1 m2 m3} {
             set ${name}_rows [::gieps::mapping::rows [set ${name}_ng] $m3_ng $length \
-            [::gieps::sizes::bound bit90 ${name}_rows max]]
+                [::gieps::sizes::bound bit90 ${name}_rows max]]
         }
         leakage $m1_w $m2_w $m3_w $leak $limits
     }
