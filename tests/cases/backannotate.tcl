@@ -1,5 +1,7 @@
 # extracted wiring read back into the design file
 
+source [file join $::harness::root tests extract.tcl]
+
 set small_netlist [file join $::harness::root tests fixtures backannotate small.spice]
 set small_figures {in_ff 1.75 out_ff 3.75 mid_ff 0.3 x_ff 33.35 in_out_ff 5.35 mid_x_ff 5.02
     in_mid_ff 0.41 out_mid_ff 0.48 in_x_ff 0.014 out_x_ff 0.088 g1_ff 5.0 g2_ff 2.46 g3_ff 7.3
@@ -570,24 +572,6 @@ check backannotate_small_total {
         "every key with the parts left out against $total fF in all"
     near [hand_sum $::small_netlist X ""] 33.35 1e-9 "hand sum from X to ground"
     near [hand_sum $::small_netlist g3 X] 7.7 1e-9 "hand sum from X to g3"
-}
-
-# today's layout, built and extracted into a scratch folder; returns the netlist
-proc extract_today {name} {
-    set folder [scratch $name]
-    set root $::harness::root
-    if {[catch {exec make -C $root --no-print-directory views > [file join $folder make.log] 2>@1}]} {
-        error "make views failed, see $folder/make.log"
-    }
-    set log [file join $folder signoff.log]
-    set here [pwd]
-    cd $root
-    set status [catch {exec signoff run signoff/bit90.toml --only pex --out [file join $folder extracted] > $log 2>@1}]
-    cd $here
-    if {$status} {
-        error "the extraction failed, see $log"
-    }
-    return [file join $folder extracted netlists bit90.spice]
 }
 
 check backannotate_today_x_by_hand {

@@ -173,11 +173,13 @@ check layout_range_inner_routes_not_longer {
     }
 }
 
+source [file join $::harness::root tests extract.tcl]
+
 # Every width, length and side of the committed sizes against what Magic extracts from the drawn
 # layout, exactly. LVS cannot stand in for this, because it passes a C3 of 4.905 um drawn at 4.91 um.
 
-# devices of an extracted flat netlist by role: switch fingers by the nets of their diffusions,
-# the inverter by its gate on D, MIMs by their plates and the gate resistors
+# devices of an extracted netlist by role: switch fingers by the nets of their diffusions, the
+# inverter by its gate on D, MIMs by their plates and the gate resistors
 proc drawn_devices {text} {
     set devices [dict create]
     foreach line [split $text \n] {
@@ -189,7 +191,7 @@ proc drawn_devices {text} {
         if {$model eq ""} {
             error "not a device of the cell: $line"
         }
-        set nets [lrange $fields 1 [lsearch $fields $model]-1]
+        set nets [lmap node [lrange $fields 1 [lsearch $fields $model]-1] {::gieps::backannotate::net_of $node}]
         set size [dict create]
         foreach field [lrange $fields [lsearch $fields $model]+1 end] {
             if {[regexp {^([wl])=([0-9.]+)u$} $field -> name value]} {
@@ -251,44 +253,10 @@ proc compare_drawn {sizes devices} {
     }
 }
 
-# the layout of a drawn sizes file, finished as make views finishes it, flattened by KLayout so
-# that Magic sees each rppd under its EXTBlock, and extracted by Magic
-proc extract_drawn {folder} {
-    set python python3
-    if {[info exists ::env(PYTHON_EXE)]} {
-        set python $::env(PYTHON_EXE)
-    }
-    set gds [file join $folder build gds bit90.gds]
-    set flat [file join $folder flat.gds]
-    exec $python [file join $::harness::root layout finish_gds.py] $gds
-    exec $python -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-layout.top_cell().flatten(-1, True)
-layout.write(sys.argv[2])
-} $gds $flat
-    set script [file join $folder extract.tcl]
-    ::gieps::netlist::write_text $script [join [list "drc off" [list gds read $flat] "load [list [file rootname [file tail $gds]]]" \
-        "select top cell" "extract do local" "ext2spice lvs" "ext2spice hierarchy off" "extract all" \
-        "ext2spice -o extracted.spice" "quit -noprompt"] \n]\n
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set start [pwd]
-    cd $folder
-    try {
-        exec env PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $rc $script < /dev/null > extract.log 2>@1
-    } finally {
-        cd $start
-    }
-    return [::gieps::netlist::read_text [file join $folder extracted.spice]]
-}
-
 check layout_committed_sizes_drawn_exactly {
     set sizes [::gieps::inputs::read [file join $::harness::root design sizes bit90.tcl]]
-    set folder [draw_layout committed $sizes]
-    set devices [drawn_devices [extract_drawn $folder]]
-    compare_drawn $sizes $devices
+    set path [extract_today layout_committed_extracted]
+    compare_drawn $sizes [drawn_devices [::gieps::netlist::read_text $path]]
 }
 
 # the comparison sees 10 nm either way on C3, a count that differs, and a line it cannot read
@@ -310,7 +278,7 @@ check layout_drawn_comparison_edges {
     dict unset devices mn
     refuses {compare_drawn $sizes $devices} "the layout holds *, the sizes *"
 
-    set read [drawn_devices "X1 VSS X cap_cmim l=${side}u w=${side}u\nX2 IN g1 OUT VSS sg13_lv_nmos ad=0.38p w=2u l=0.13u\n"]
+    set read [drawn_devices "X1 VSS__label4xt68 X cap_cmim l=${side}u w=${side}u\nX2 IN__label0xt7 g1 OUT VSS sg13_lv_nmos ad=0.38p w=2u l=0.13u\n"]
     expect {$read eq [list c3 [list [list $side $side]] m1 {{2 0.13}}]} "read $read"
     refuses {drawn_devices "X1 VSS X cap_cmim l=${side}u\n"} "no w and l in: *"
     refuses {drawn_devices "X1 VSS X sg13_hv_nmos w=1u l=1u\n"} "not a device of the cell: *"
