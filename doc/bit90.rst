@@ -1,7 +1,7 @@
 bit90 datasheet
 ===============
 
-bit90 is the 90 deg bit of a 57 to 64 GHz passive phase shifter on IHP SG13G2, a cross-coupled bridged-T after "A 57-to-64-GHz 0.094-mm² 5-bit Passive Phase Shifter in 65-nm CMOS", Section II-B. The cell holds three sg13_lv_nmos switches, two cap_cmim capacitors, three rppd gate feeds and a control inverter. The coupled coil pair L1, the shunt coil L2 and a series coil at each port are placed around the cell as lumped coils with a Q of 15, and are not part of the signed-off cell. The figures below are those of the extracted cell with these coils.
+bit90 is the 90 deg bit of a 57 to 64 GHz passive phase shifter on IHP SG13G2, a cross-coupled bridged-T after "A 57-to-64-GHz 0.094-mm² 5-bit Passive Phase Shifter in 65-nm CMOS", Section II-B. The cell holds three sg13_lv_nmos switches, two cap_cmim capacitors, three rppd gate feeds and a control inverter. The coupled coil pair L1, the shunt coil L2 and a series coil at each port are placed around the cell as lumped coils with a Q of 15, and are not part of the signed-off cell. The figures below are those of the extracted cell with these coils. The switches use the kit's default sg13_lv_nmos model (rfmode = 0). With its RF model (rfmode = 1), the insertion loss row fails at ss_hot. The testbenches hold only the port segments of the cell's drawn routes, and with the pin inductance of each state's own path phase_min fails at every corner (bit90 design, section Pin inductance of the drawn routes).
 
 Circuit and states
 ------------------

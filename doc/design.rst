@@ -34,17 +34,14 @@ M1 bridges IN and OUT, M2 joins MID to X with the C2 MIM across it, and M3 short
      - M1, M2
      - M3
      - network
-     - phase of S21 at 60 GHz
    * - 0
      - off
      - on
      - MID sees C2 to ground, C1 (M1 off) bridges the ports
-     - about -95 deg, the reference
    * - 1
      - on
      - off
      - L2 and C3 resonate open at X
-     - about 0 deg
 
 The relative phase of every block is the phase of S21 in the selected state minus its phase in the reference state, unwrapped over the band. For bit90 this is D = 1 minus D = 0 and is near +90 deg, and for rtps3 it will be code c minus code 0. A rising phase word then advances the phase in every block. The step between word 7 and word 8 of a cascade of bit90 and rtps3 depends on bit90's phase and on rtps3's total at each corner, and is not 11.25 deg by construction. It is judged only once the cascade exists, under ``cascade5:*``.
 

@@ -2,7 +2,7 @@
 
 GIEPS sizes switched passive phase-shifter bits for 57 to 64 GHz on IHP SG13G2. The sizer is a Tcl package (`sizer/`, command `bin/gieps`) that turns a bit's requirement into element values with the closed-form equations of "A 57-to-64-GHz 0.094-mm² 5-bit Passive Phase Shifter in 65-nm CMOS", maps them onto sg13_lv_nmos switches, cap_cmim capacitors and rppd gate resistors with device figures measured on the kit, and writes the schematic and the sizes that the Magic layout reads. Every figure reported for a block comes from ngspice runs on the netlist extracted from its layout.
 
-The first block is bit90, the cross-coupled bridged-T 0/90 deg bit. Its coils are not laid out. The testbenches place them around the signed-off cell as lumped models with a Q of 15 (`models/lumped.lib`), together with the inductance of the cell's own drawn routes.
+The first block is bit90, the cross-coupled bridged-T 0/90 deg bit. Its coils are not laid out. The testbenches place them around the signed-off cell as lumped models with a Q of 15 (`models/lumped.lib`), together with the inductance of the port segments of the cell's drawn routes.
 
 ## Commands
 
